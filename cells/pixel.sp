@@ -1,0 +1,12 @@
+.subckt pixel FD COL RSTB SEL VRST VDD VSS
+
+* reset, pfet lvt so that a low RSTB ties FD hard to VRST at every corner
+XMR FD RSTB VRST VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; smallest lvt pfet, keeps FD capacitance low
+
+* follower and select
+XMF DRN FD VDD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L 0.5 um for 1/f at about 0.5 fF on FD
+XMS COL SEL DRN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short select, small drop at 8 uA
+
+* wire estimates
+Cw_fd FD VSS 0.2f ; FD wire estimate
+.ends

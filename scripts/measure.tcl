@@ -1,0 +1,270 @@
+package provide measure 1.0
+
+namespace eval measure {
+    namespace export read_table column sample phase_margin settle_error step_gain \
+        slope_fit cds_noise trip_search lowest highest sigma mean sar_search
+}
+
+# tables written by ngspice's wrdata with wr_vecnames and wr_singlescale
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "measure: $path line $number: expected $width fields, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "measure: $path line $number: not a number: $field"
+            }
+        }
+        lappend rows $fields
+    }
+    return [dict create names $names rows $rows]
+}
+
+proc measure::column {table index} {
+    set width [llength [dict get $table names]]
+    if {$index < 0 || $index >= $width} {
+        error "measure: no column $index in a table of $width"
+    }
+    set values {}
+    foreach row [dict get $table rows] {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# linear interpolation at t; t must lie inside the record
+proc measure::sample {times values t} {
+    set count [llength $times]
+    if {$count == 0 || $count != [llength $values]} {
+        error "measure: sample needs equal, non-empty time and value lists"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$t < $first || $t > $last} {
+        error "measure: time $t lies outside the record ($first to $last)"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# phase margin of a loop gain T given as real and imaginary parts. A loop
+# that is regenerative at the lowest frequency (T near -|T|) starts from
+# -180 degrees, so its margin comes out at zero or below.
+proc measure::phase_margin {freqs reals imags} {
+    set count [llength $freqs]
+    if {$count < 2 || $count != [llength $reals] || $count != [llength $imags]} {
+        error "measure: phase_margin needs equal lists of two points or more"
+    }
+    set pi [expr {acos(-1)}]
+    set previous_phase 0.0
+    set phases {}
+    set magnitudes {}
+    foreach re $reals im $imags {
+        set phase [expr {atan2($im, $re)}]
+        if {[llength $phases] == 0} {
+            if {$phase > $pi / 2} {
+                set phase [expr {$phase - 2 * $pi}]
+            }
+        } else {
+            while {$phase - $previous_phase > $pi} { set phase [expr {$phase - 2 * $pi}] }
+            while {$phase - $previous_phase < -$pi} { set phase [expr {$phase + 2 * $pi}] }
+        }
+        lappend phases $phase
+        lappend magnitudes [expr {hypot($re, $im)}]
+        set previous_phase $phase
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "measure: loop gain is below one at the lowest frequency"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set m0 [lindex $magnitudes [expr {$i - 1}]]
+        set m1 [lindex $magnitudes $i]
+        if {$m0 > 1.0 && $m1 <= 1.0} {
+            # interpolate in log magnitude against log frequency
+            set f0 [expr {log([lindex $freqs [expr {$i - 1}]])}]
+            set f1 [expr {log([lindex $freqs $i])}]
+            set fraction [expr {log($m0) / (log($m0) - log($m1))}]
+            set p0 [lindex $phases [expr {$i - 1}]]
+            set p1 [lindex $phases $i]
+            set phase [expr {$p0 + ($p1 - $p0) * $fraction}]
+            return [expr {180.0 + $phase * 180.0 / $pi}]
+        }
+    }
+    error "measure: loop gain never falls through one"
+}
+
+# error at t_sample against the value at t_final
+proc measure::settle_error {times values t_sample t_final} {
+    set settled [sample $times $values $t_final]
+    return [expr {abs([sample $times $values $t_sample] - $settled)}]
+}
+
+# output change over the input's drop, between t_before and t_after
+proc measure::step_gain {times outputs inputs t_before t_after} {
+    set drop [expr {[sample $times $inputs $t_before] - [sample $times $inputs $t_after]}]
+    if {$drop == 0} {
+        error "measure: the input does not move between $t_before and $t_after"
+    }
+    set rise [expr {[sample $times $outputs $t_after] - [sample $times $outputs $t_before]}]
+    return [expr {$rise / $drop}]
+}
+
+# least-squares line; returns slope and intercept
+proc measure::slope_fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "measure: slope_fit needs two points or more, as many x as y"
+    }
+    set mean_x [mean $xs]
+    set mean_y [mean $ys]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "measure: slope_fit has no spread in x"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# rms of a noise density (V/rtHz) seen through correlated double sampling
+# of the given interval, |H|^2 = 4 sin^2(pi f T), trapezoidal in f
+proc measure::cds_noise {freqs densities interval} {
+    set count [llength $freqs]
+    if {$count < 2 || $count != [llength $densities]} {
+        error "measure: cds_noise needs equal lists of two points or more"
+    }
+    if {$interval <= 0} {
+        error "measure: cds_noise needs a positive interval"
+    }
+    set pi [expr {acos(-1)}]
+    set total 0.0
+    set previous {}
+    foreach f $freqs density $densities {
+        if {$density < 0} {
+            error "measure: negative noise density $density at $f Hz"
+        }
+        set power [expr {$density ** 2 * 4.0 * sin($pi * $f * $interval) ** 2}]
+        if {$previous ne {}} {
+            lassign $previous f0 p0
+            if {$f <= $f0} {
+                error "measure: frequencies must rise ($f0 then $f)"
+            }
+            set total [expr {$total + 0.5 * ($power + $p0) * ($f - $f0)}]
+        }
+        set previous [list $f $power]
+    }
+    return [expr {sqrt($total)}]
+}
+
+# threshold of a rising decision: decide is a command prefix that takes a
+# level and returns 1 above the trip point and 0 below it
+proc measure::trip_search {decide low high resolution} {
+    if {$high <= $low || $resolution <= 0} {
+        error "measure: trip_search needs low < high and a positive resolution"
+    }
+    set at_low [{*}$decide $low]
+    set at_high [{*}$decide $high]
+    if {$at_low != 0 || $at_high != 1} {
+        error "measure: no rising trip point between $low and $high (decisions $at_low and $at_high)"
+    }
+    while {$high - $low > $resolution} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[{*}$decide $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc measure::lowest {values} {
+    if {[llength $values] == 0} {
+        error "measure: lowest of nothing"
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc measure::highest {values} {
+    if {[llength $values] == 0} {
+        error "measure: highest of nothing"
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure: mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc measure::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "measure: sigma needs two values or more"
+    }
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# successive approximation over a linear trim: the output at code c is
+# offset - step * (c - 15.5); a decision is high while output + noise > 0
+# and then keeps the trial bit. noise is a command prefix returning one draw.
+proc measure::sar_search {offset step bits noise} {
+    if {$step <= 0} {
+        error "measure: sar_search needs a positive trim step"
+    }
+    set middle [expr {((1 << $bits) - 1) / 2.0}]
+    set code 0
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        set output [expr {$offset - $step * ($trial - $middle)}]
+        if {$output + [{*}$noise] > 0} {
+            set code $trial
+        }
+    }
+    return [list $code [expr {$offset - $step * ($code - $middle)}]]
+}

@@ -1,0 +1,246 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# two-pole loop gain A0 / ((1 + jf/p1)(1 + jf/p2)), 50 points a decade
+proc two_pole {gain p1 p2 {sign 1}} {
+    set freqs {}
+    set reals {}
+    set imags {}
+    for {set i 0} {$i <= 450} {incr i} {
+        set f [expr {10 ** ($i / 50.0)}]
+        set a [expr {$f / $p1}]
+        set b [expr {$f / $p2}]
+        set den_re [expr {1 - $a * $b}]
+        set den_im [expr {$a + $b}]
+        set den [expr {$den_re ** 2 + $den_im ** 2}]
+        lappend freqs $f
+        lappend reals [expr {$sign * $gain * $den_re / $den}]
+        lappend imags [expr {-$sign * $gain * $den_im / $den}]
+    }
+    list $freqs $reals $imags
+}
+
+# tables
+test table-good {a written table reads back} -body {
+    set path [makeFile " frequency loop loop\n 1 2 3\n 10 4 5\n" good.txt]
+    set table [measure::read_table $path]
+    list [dict get $table names] [measure::column $table 2]
+} -result {{frequency loop loop} {3 5}}
+
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {measure: cannot read*}
+
+test table-empty {an empty file fails} -body {
+    measure::read_table [file join $cases empty.txt]
+} -returnCodes error -match glob -result {*holds no data}
+
+test table-garbled {a field that is no number fails} -body {
+    measure::read_table [file join $cases garbled_loop.txt]
+} -returnCodes error -match glob -result {*line 3: not a number: abc}
+
+test table-short {a short row fails} -body {
+    measure::read_table [file join $cases short_row_loop.txt]
+} -returnCodes error -match glob -result {*line 2: expected 3 fields, found 2}
+
+# phase margin
+test pm-known {two-pole loop with a 60.06 degree margin} -body {
+    lassign [two_pole 1154.70 1e3 1.7320508e6] freqs reals imags
+    near [measure::phase_margin $freqs $reals $imags] 60.057 0.3
+} -result 1
+
+test pm-doubled-gain {doubling the gain costs margin} -body {
+    lassign [two_pole [expr {2 * 1154.70}] 1e3 1.7320508e6] freqs reals imags
+    expr {[measure::phase_margin $freqs $reals $imags] < 52}
+} -result 1
+
+test pm-swapped-phase {a loop gain of the wrong sign has a negative margin} -body {
+    lassign [two_pole 1154.70 1e3 1.7320508e6 -1] freqs reals imags
+    near [measure::phase_margin $freqs $reals $imags] [expr {60.057 - 180}] 0.3
+} -result 1
+
+test pm-below-one {a loop gain below one at the lowest frequency fails} -body {
+    measure::phase_margin {1 10 100} {0.5 0.4 0.1} {0 -0.1 -0.2}
+} -returnCodes error -match glob -result {*below one*}
+
+test pm-no-crossing {a loop gain that stays above one fails} -body {
+    measure::phase_margin {1 10 100} {100 50 20} {0 -1 -2}
+} -returnCodes error -match glob -result {*never falls through one}
+
+test pm-unequal {unequal lists fail} -body {
+    measure::phase_margin {1 10} {100} {0 0}
+} -returnCodes error -match glob -result {*equal lists*}
+
+# settling and step gain
+proc exponential_step {tau amplitude} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {0.45 + $amplitude * (1 - exp(-$t / $tau))}]
+    }
+    list $times $values
+}
+
+test settle-known {error of a 130 ns exponential after 1.2 us} -body {
+    lassign [exponential_step 130e-9 0.8] times values
+    near [measure::settle_error $times $values 1.2e-6 10e-6] [expr {0.8 * exp(-1.2e-6 / 130e-9)}] 1e-7
+} -result 1
+
+test settle-slower {a doubled time constant gives a far larger error} -body {
+    lassign [exponential_step 260e-9 0.8] times values
+    expr {[measure::settle_error $times $values 1.2e-6 10e-6] > 5e-3}
+} -result 1
+
+test settle-outside {a time outside the record fails} -body {
+    lassign [exponential_step 130e-9 0.8] times values
+    measure::settle_error $times $values 1.2e-6 20e-6
+} -returnCodes error -match glob -result {*outside the record*}
+
+test gain-known {0.8 V rise over a 50 mV drop} -body {
+    near [measure::step_gain {0 1 2 3} {0.45 0.45 1.25 1.25} {0.5 0.5 0.45 0.45} 0.5 2.5] 16.0 1e-9
+} -result 1
+
+test gain-sign {a rising input gives a negative gain} -body {
+    near [measure::step_gain {0 1 2 3} {0.45 0.45 1.25 1.25} {0.45 0.45 0.5 0.5} 0.5 2.5] -16.0 1e-9
+} -result 1
+
+test gain-flat {an input that does not move fails} -body {
+    measure::step_gain {0 1 2} {0 1 1} {0.5 0.5 0.5} 0.5 1.5
+} -returnCodes error -match glob -result {*does not move*}
+
+# slope fit
+test slope-known {slope and intercept of a line} -body {
+    lassign [measure::slope_fit {0.0 0.01 0.02 0.04} {0.002 0.137 0.272 0.542}] slope intercept
+    list [near $slope 13.5 1e-9] [near $intercept 0.002 1e-9]
+} -result {1 1}
+
+test slope-order {the order of the points does not matter} -body {
+    lassign [measure::slope_fit {0.04 0.02 0.01 0.0} {0.542 0.272 0.137 0.002}] slope
+    near $slope 13.5 1e-9
+} -result 1
+
+test slope-single {one point fails} -body {
+    measure::slope_fit {0.01} {0.1}
+} -returnCodes error -match glob -result {*two points or more*}
+
+test slope-flat {no spread in x fails} -body {
+    measure::slope_fit {0.01 0.01} {0.1 0.2}
+} -returnCodes error -match glob -result {*no spread*}
+
+# double-sampled noise
+proc flat_density {density top step} {
+    set freqs {}
+    set densities {}
+    for {set f 0.0} {$f <= $top} {set f [expr {$f + $step}]} {
+        lappend freqs $f
+        lappend densities $density
+    }
+    list $freqs $densities
+}
+
+test cds-white {white noise over whole periods of the CDS response doubles in power} -body {
+    lassign [flat_density 1e-7 1e7 500.0] freqs densities
+    near [measure::cds_noise $freqs $densities 1.5e-6] [expr {1e-7 * sqrt(2 * 1e7)}] 1e-6
+} -result 1
+
+proc band_density {centre width step} {
+    set freqs {}
+    set densities {}
+    for {set f [expr {$centre - $width / 2.0}]} {$f <= $centre + $width / 2.0 + 1e-6} {set f [expr {$f + $step}]} {
+        lappend freqs $f
+        lappend densities 1e-6
+    }
+    list $freqs $densities
+}
+
+test cds-peak {a narrow band at 1/(2T) passes at twice its amplitude} -body {
+    lassign [band_density [expr {1 / 3e-6}] 1000.0 10.0] freqs densities
+    near [measure::cds_noise $freqs $densities 1.5e-6] [expr {2 * 1e-6 * sqrt(1000.0)}] 1e-7
+} -result 1
+
+test cds-null {a narrow band at 1/T is cancelled} -body {
+    lassign [band_density [expr {1 / 1.5e-6}] 1000.0 10.0] freqs densities
+    expr {[measure::cds_noise $freqs $densities 1.5e-6] < 1e-6}
+} -result 1
+
+test cds-negative {a negative density fails} -body {
+    measure::cds_noise {1 2} {1e-7 -1e-7} 1.5e-6
+} -returnCodes error -match glob -result {*negative noise density*}
+
+test cds-falling {falling frequencies fail} -body {
+    measure::cds_noise {2 1} {1e-7 1e-7} 1.5e-6
+} -returnCodes error -match glob -result {*must rise*}
+
+# trip point
+proc comparator {threshold level} {
+    expr {$level > $threshold ? 1 : 0}
+}
+proc inverted_comparator {threshold level} {
+    expr {$level > $threshold ? 0 : 1}
+}
+
+test trip-positive {finds a +3 mV trip point} -body {
+    near [measure::trip_search {comparator 3e-3} -0.03 0.03 1e-5] 3e-3 1e-5
+} -result 1
+
+test trip-negative {finds a -5 mV trip point} -body {
+    near [measure::trip_search {comparator -5e-3} -0.03 0.03 1e-5] -5e-3 1e-5
+} -result 1
+
+test trip-inverted {an inverted decision fails} -body {
+    measure::trip_search {inverted_comparator 3e-3} -0.03 0.03 1e-5
+} -returnCodes error -match glob -result {*no rising trip point*}
+
+test trip-outside {a trip point outside the range fails} -body {
+    measure::trip_search {comparator 0.05} -0.03 0.03 1e-5
+} -returnCodes error -match glob -result {*no rising trip point*}
+
+# worst of several
+test lowest-both-orders {the lower of two margins in either order} -body {
+    list [measure::lowest {72.5 61.0}] [measure::lowest {61.0 72.5}]
+} -result {61.0 61.0}
+
+test highest-both-orders {the higher of two values in either order} -body {
+    list [measure::highest {1.5 -2.5}] [measure::highest {-2.5 1.5}]
+} -result {1.5 1.5}
+
+test sigma-known {sample sigma} -body {
+    near [measure::sigma {1 2 3 4}] [expr {sqrt(5.0 / 3)}] 1e-12
+} -result 1
+
+test sigma-single {one value fails} -body {
+    measure::sigma {1}
+} -returnCodes error -match glob -result {*two values*}
+
+# trim search
+proc quiet {} { return 0.0 }
+
+test sar-positive {a +10 mV offset lands on code 20} -body {
+    lassign [measure::sar_search 10e-3 2e-3 5 quiet] code residual
+    list $code [near $residual 1e-3 1e-12]
+} -result {20 1}
+
+test sar-negative {a -10 mV offset lands on code 10} -body {
+    lassign [measure::sar_search -10e-3 2e-3 5 quiet] code residual
+    list $code [near $residual 1e-3 1e-12]
+} -result {10 1}
+
+test sar-range {an offset beyond the range ends at code 0} -body {
+    lassign [measure::sar_search -40e-3 1e-3 5 quiet] code residual
+    list $code [near $residual -24.5e-3 1e-12]
+} -result {0 1}
+
+test sar-step {a trim step that is not positive fails} -body {
+    measure::sar_search 1e-3 0 5 quiet
+} -returnCodes error -match glob -result {*positive trim step}
+
+cleanupTests
