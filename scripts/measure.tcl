@@ -2,7 +2,8 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_table column sample phase_margin settle_error step_gain \
-        slope_fit cds_noise trip_search lowest highest sigma mean sar_search
+        slope_fit cds_noise trip_search lowest highest sigma mean sar_search \
+        crossings average gaussian trim_figures
 }
 
 # tables written by ngspice's wrdata with wr_vecnames and wr_singlescale
@@ -165,7 +166,9 @@ proc measure::slope_fit {xs ys} {
 }
 
 # rms of a noise density (V/rtHz) seen through correlated double sampling
-# of the given interval, |H|^2 = 4 sin^2(pi f T), trapezoidal in f
+# of the given interval, |H|^2 = 4 sin^2(pi f T), trapezoidal in f. Where
+# the grid is too coarse to follow the ripple of |H|^2 (a step above
+# 1/(8T), as on a log sweep at high frequency), its mean of 2 is used.
 proc measure::cds_noise {freqs densities interval} {
     set count [llength $freqs]
     if {$count < 2 || $count != [llength $densities]} {
@@ -175,21 +178,28 @@ proc measure::cds_noise {freqs densities interval} {
         error "measure: cds_noise needs a positive interval"
     }
     set pi [expr {acos(-1)}]
+    set coarse [expr {1.0 / (8.0 * $interval)}]
     set total 0.0
     set previous {}
     foreach f $freqs density $densities {
         if {$density < 0} {
             error "measure: negative noise density $density at $f Hz"
         }
-        set power [expr {$density ** 2 * 4.0 * sin($pi * $f * $interval) ** 2}]
         if {$previous ne {}} {
-            lassign $previous f0 p0
+            lassign $previous f0 d0
             if {$f <= $f0} {
                 error "measure: frequencies must rise ($f0 then $f)"
             }
-            set total [expr {$total + 0.5 * ($power + $p0) * ($f - $f0)}]
+            if {$f - $f0 > $coarse} {
+                set w0 2.0
+                set w1 2.0
+            } else {
+                set w0 [expr {4.0 * sin($pi * $f0 * $interval) ** 2}]
+                set w1 [expr {4.0 * sin($pi * $f * $interval) ** 2}]
+            }
+            set total [expr {$total + 0.5 * ($d0 ** 2 * $w0 + $density ** 2 * $w1) * ($f - $f0)}]
         }
-        set previous [list $f $power]
+        set previous [list $f $density]
     }
     return [expr {sqrt($total)}]
 }
@@ -267,4 +277,77 @@ proc measure::sar_search {offset step bits noise} {
         }
     }
     return [list $code [expr {$offset - $step * ($code - $middle)}]]
+}
+
+# times where values pass level, rising (direction 1) or falling (-1),
+# interpolated between points
+proc measure::crossings {times values level direction} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "measure: crossings needs equal lists of two points or more"
+    }
+    if {$direction != 1 && $direction != -1} {
+        error "measure: crossings direction must be 1 or -1"
+    }
+    set found {}
+    for {set i 1} {$i < $count} {incr i} {
+        set v0 [expr {$direction * ([lindex $values [expr {$i - 1}]] - $level)}]
+        set v1 [expr {$direction * ([lindex $values $i] - $level)}]
+        if {$v0 < 0 && $v1 >= 0} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            lappend found [expr {$t0 + ($t1 - $t0) * (-$v0) / ($v1 - $v0)}]
+        }
+    }
+    return $found
+}
+
+# time average from t0 to t1, trapezoidal over the record's own points
+proc measure::average {times values t0 t1} {
+    if {$t1 <= $t0} {
+        error "measure: average needs t0 < t1"
+    }
+    set total 0.0
+    set previous_time $t0
+    set previous_value [sample $times $values $t0]
+    foreach t $times v $values {
+        if {$t <= $t0} {
+            continue
+        }
+        if {$t >= $t1} {
+            break
+        }
+        set total [expr {$total + 0.5 * ($v + $previous_value) * ($t - $previous_time)}]
+        set previous_time $t
+        set previous_value $v
+    }
+    set last [sample $times $values $t1]
+    set total [expr {$total + 0.5 * ($last + $previous_value) * ($t1 - $previous_time)}]
+    return [expr {$total / ($t1 - $t0)}]
+}
+
+# one normal draw from tcl's seeded generator (Box-Muller)
+proc measure::gaussian {sigma} {
+    set u [expr {rand()}]
+    while {$u == 0.0} {
+        set u [expr {rand()}]
+    }
+    return [expr {$sigma * sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
+}
+
+# one sample's calibration. low and high are OUTR minus OUTS at codes 15
+# and 16, trip the comparator's input difference where CMP turns high, so
+# its own offset is -trip. The search runs on the comparator-referred
+# output, which is what the loop nulls.
+proc measure::trim_figures {low high trip noise} {
+    set step [expr {$low - $high}]
+    if {$step <= 0} {
+        error "measure: code 16 does not lower the output below code 15 ($low, $high)"
+    }
+    set comparator [expr {-$trip}]
+    set before [expr {0.5 * ($low + $high) + $comparator}]
+    lassign [sar_search $before $step 5 $noise] code after
+    return [dict create step $step half_range [expr {15.5 * $step}] \
+        comparator_offset $comparator offset_before $before code $code \
+        offset_after $after residual [expr {$after - $comparator}]]
 }

@@ -172,6 +172,16 @@ test cds-null {a narrow band at 1/T is cancelled} -body {
     expr {[measure::cds_noise $freqs $densities 1.5e-6] < 1e-6}
 } -result 1
 
+test cds-log-sweep {white noise on a log sweep of 20 points a decade, as .noise gives} -body {
+    set freqs {}
+    set densities {}
+    for {set i 0} {$i <= 140} {incr i} {
+        lappend freqs [expr {10 * 10 ** ($i / 20.0)}]
+        lappend densities 1e-7
+    }
+    near [measure::cds_noise $freqs $densities 1.5e-6] [expr {1e-7 * sqrt(2 * 1e8)}] [expr {0.02 * 1e-7 * sqrt(2 * 1e8)}]
+} -result 1
+
 test cds-negative {a negative density fails} -body {
     measure::cds_noise {1 2} {1e-7 -1e-7} 1.5e-6
 } -returnCodes error -match glob -result {*negative noise density*}
@@ -242,5 +252,77 @@ test sar-range {an offset beyond the range ends at code 0} -body {
 test sar-step {a trim step that is not positive fails} -body {
     measure::sar_search 1e-3 0 5 quiet
 } -returnCodes error -match glob -result {*positive trim step}
+
+# crossings and averages
+test crossings-rising {rising crossings of a triangle wave} -body {
+    set times {0 1 2 3 4}
+    set values {0 1 0 1 0}
+    measure::crossings $times $values 0.5 1
+} -result {0.5 2.5}
+
+test crossings-falling {falling crossings are not rising ones} -body {
+    measure::crossings {0 1 2 3 4} {0 1 0 1 0} 0.25 -1
+} -result {1.75 3.75}
+
+test crossings-direction {a direction other than 1 or -1 fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 0
+} -returnCodes error -match glob -result {*direction*}
+
+test average-ramp {mean of a ramp over part of the record} -body {
+    near [measure::average {0 1 2 3 4} {0 1 2 3 4} 1 3] 2.0 1e-12
+} -result 1
+
+test average-step {mean over a step weights each side by its time} -body {
+    near [measure::average {0 1 1.001 4} {-1 -1 3 3} 0 4] [expr {(-1.0005 + 3 * 2.9995) / 4}] 1e-9
+} -result 1
+
+test average-order {reversed limits fail} -body {
+    measure::average {0 1 2} {0 1 2} 2 1
+} -returnCodes error -match glob -result {*t0 < t1}
+
+# calibration of one sample, 1.9 mV trim step
+proc silent {} {
+    return 0.0
+}
+
+test trim-comparator-only {a +3 mV comparator offset lands on the analog output as -3 mV} -body {
+    set figures [measure::trim_figures 0.00095 -0.00095 -0.003 silent]
+    list [near [dict get $figures offset_before] 0.003 1e-9] \
+        [near [dict get $figures residual] -0.003 0.0019] \
+        [expr {abs([dict get $figures offset_after]) <= 0.0019}]
+} -result {1 1 1}
+
+test trim-swapped-inputs {a comparator wired the other way flips the residual} -body {
+    set figures [measure::trim_figures 0.00095 -0.00095 0.003 silent]
+    list [near [dict get $figures offset_before] -0.003 1e-9] \
+        [near [dict get $figures residual] 0.003 0.0019]
+} -result {1 1}
+
+test trim-threshold-shift {a 5 mV shift of the trip point moves the pre-trim offset by 5 mV} -body {
+    set first [measure::trim_figures 0.0105 0.0086 0.0 silent]
+    set second [measure::trim_figures 0.0105 0.0086 -0.005 silent]
+    near [expr {[dict get $second offset_before] - [dict get $first offset_before]}] 0.005 1e-9
+} -result 1
+
+test trim-step-and-range {step and half range from two codes} -body {
+    set figures [measure::trim_figures 0.002 0.0001 0.0 silent]
+    list [near [dict get $figures step] 0.0019 1e-12] [near [dict get $figures half_range] 0.02945 1e-9]
+} -result {1 1}
+
+test trim-wrong-direction {a trim that raises the output with the code fails} -body {
+    measure::trim_figures 0.0 0.0019 0.0 silent
+} -returnCodes error -match glob -result {*does not lower*}
+
+test gaussian-seeded {draws repeat with the seed and have about the right spread} -body {
+    expr {srand(11)}
+    set first {}
+    for {set i 0} {$i < 2000} {incr i} {
+        lappend first [measure::gaussian 0.0015]
+    }
+    expr {srand(11)}
+    set again [measure::gaussian 0.0015]
+    list [expr {$again == [lindex $first 0]}] [near [measure::sigma $first] 0.0015 0.0001] \
+        [near [measure::mean $first] 0.0 0.0001]
+} -result {1 1 1}
 
 cleanupTests

@@ -1,0 +1,64 @@
+tetra-readout read noise: first stage amplifying, driven at the follower gate
+
+* the pixel's own reset device is tied off by VFD, so the photodiode's reset
+* kT/C stays out. Fixture resistors set the dc levels of the floating nodes
+* X1, X2 and REF1 and are kept silent with noisy=0.
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+IBIAS VDD IBIAS 5u
+RBIAS VDD IBIAS 100meg
+
+* follower gate, reset level
+VFD FD 0 dc {0.70*vdd} ac 1
+XPIX FD COL RSTB SEL VRST VDD VSS pixel
+CCOL COL 0 1p ; column line and the other pixels on it, an estimate
+
+* column as in the channel, phases held at amplify
+XBIAS IBIAS IB_COL IB_OTA1 IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
+XSINK COL IB_COL VSS column_source
+XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
+XA1 REF1 X1 OUT1 IB_OTA1 VDD VSS ota_fc
+XTRIM X1 CODE0 CODE1 CODE2 CODE3 CODE4 TRIM VTL VTH VDD VSS trim_dac
+XS2 OUT1 X2 OUT2 VRST2 PHI4 PHI4B VDD VSS stage2
+XA2 VCM2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
+XBUF OUT2 BUF IB_BUF VDD VSS buffer
+XSH BUF OUTR OUTS SHR SHS VDD VSS sample_hold
+XCMP OUTR OUTS LATCH CMP IB_CMP VDD VSS comparator
+Cw_out1 OUT1 VSS 15f
+Cw_out2 OUT2 VSS 10f
+Cw_buf BUF VSS 10f
+
+* fixtures
+RX1 X1 OUT1 1e12 noisy=0
+RX2 X2 OUT2 1e12 noisy=0
+RREF REF1 VREF1 1e12 noisy=0
+
+* static phases
+VRSTB RSTB 0 {vdd}
+VSEL SEL 0 {vdd}
+VPHI1 PHI1 0 0
+VPHI2 PHI2 0 {vdd}
+VPHI4 PHI4 0 0
+VPHI4B PHI4B 0 {vdd}
+VSHR SHR 0 0
+VSHS SHS 0 0
+VTRIM TRIM 0 0
+VLATCH LATCH 0 0
+VC0 CODE0 0 0
+VC1 CODE1 0 0
+VC2 CODE2 0 0
+VC3 CODE3 0 0
+VC4 CODE4 0 {vdd}
+
+.control
+op
+set wr_singlescale
+set wr_vecnames
+ac lin 1 100k 100k
+wrdata gain.txt v(out1) v(buf)
+noise v(out1) VFD dec 20 10 1g 1
+setplot noise1
+wrdata noise.txt all
+.endc
+.end
