@@ -4,8 +4,8 @@
 XMR FD RSTB VRST VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; smallest lvt pfet, keeps FD capacitance low
 
 * follower and select
-XMF DRN FD VDD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L 0.5 um for 1/f at about 0.5 fF on FD
-XMS COL SEL DRN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short select, small drop at 8 uA
+XMF VDD FD SOURCE VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt and W 2 um keep COL at 0.43 V or more at ss_cold, 1.7 V; L 0.5 um for 1/f
+XMS SOURCE SEL COL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short select, small drop at 8 uA
 
 * wire estimates
 Cw_fd FD VSS 0.2f ; FD wire estimate

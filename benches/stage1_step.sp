@@ -1,0 +1,55 @@
+stage 1 step response with the trim DAC attached
+
+.options reltol=1e-4
+
+* supplies
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* bias from bench sources
+* VREF1, VTL and VTH come from bench sources through 10 kohm only until the bias cell exists.
+IBN vdd ibn 2u
+RBN vdd ibn 100meg
+VREF1_SOURCE vref1_source 0 {0.25*vdd}
+RREF1 vref1_source vref1 10k
+VTL_SOURCE vtl_source 0 {0.30*vdd}
+RTL vtl_source vtl 10k
+VTH_SOURCE vth_source 0 {0.30*vdd + vdd/160}
+RTH vth_source vth 10k
+
+* column line
+VCOL col_source 0 PWL(0 {0.70*vdd - 0.76} 1.12u {0.70*vdd - 0.76} 1.122u {0.70*vdd - 0.81})
+RCOL col_source col 10k ; pixel follower output resistance
+CCOL col vss 1p ; other pixels on the column line, estimated
+
+* clocks
+VPHI1 phi1_source 0 PWL(0 {vdd} 1.1u {vdd} 1.102u 0)
+RPHI1 phi1_source phi1 1k
+VPHI2 phi2_source 0 PWL(0 0 1.12u 0 1.122u {vdd})
+RPHI2 phi2_source phi2 1k
+
+* trim code 10000, TRIM held low
+VCODE_HIGH code_high 0 {vdd}
+VTRIM trim 0 0
+
+* stage 1
+XS1 col x1 out1 ref1 vref1 phi1 phi2 vdd vss stage1
+XA1 ref1 x1 out1 ibn vdd vss ota_fc
+XTRIM x1 vss vss vss vss code_high trim vtl vth vdd vss trim_dac
+
+* stage 2 input as load
+* C3's far plate sits on stage 2's virtual ground, held here at VCM2.
+VCM2 vcm2 0 {0.58*vdd}
+XC3 out1 vcm2 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; C3, about 200 fF
+CW_OUT1 out1 vss 20f ; wire from stage 1 to C3, estimated
+
+.save v(out1) v(col)
+.tran 1n 2.4u 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata step.txt v(out1) v(col)
+.endc
+.end

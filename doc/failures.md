@@ -1,0 +1,7 @@
+# Design failures
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix that is now in the design.
+
+## Column line too low at slow and cold
+
+The first pixel follower was a standard-threshold nfet of W 1 um, L 0.5 um. An operating point with FD at 0.70 VDD put COL at 0.37 V at tt and 0.274 V at ss_cold (1.7 V, -20 C), so a full-scale read would leave the column sink about 0.21 V against the 0.2 V it needs. The follower's threshold and its Vgs at 8 uA were the cause. The follower is now an nfet_01v8_lvt of W 2 um, which gives 0.54 V at tt and 0.435 V at ss_cold. The wider gate also lowers its 1/f noise.
