@@ -1,0 +1,80 @@
+ota2_loop: loop gain of ota_5t in the second stage, hold and reset
+
+.subckt stage2_loop PHI4 PHI4B VDD VSS
+
+* bias stand-ins until the bias cell exists
+IOTA VDD IB_OTA2 2u
+ROTA VDD IB_OTA2 100Meg
+IBUF VDD IB_BUF 2u
+RBUF VDD IB_BUF 100Meg
+VCM VCM_SOURCE VSS {0.58*vdd}
+RCM VCM_SOURCE VCM2 10k
+VRST VRST_SOURCE VSS {0.75*vdd}
+RRST VRST_SOURCE VRST2 10k
+
+* stage 1 output at its reset level
+* stage 1 in closed loop looks like about 1/(beta gm) = 250 kOhm, and near this loop's crossover
+* like its own output load, C2 in series with the x1 node, estimated at 100 fF
+VOUT1 OUT1_SOURCE VSS {0.25*vdd}
+ROUT1 OUT1_SOURCE OUT1 250k
+COUT1 OUT1 VSS 100f
+
+* stage 2 with the loop broken at the ota's inverting input
+XS2 OUT1 X2 OUT2 VRST2 PHI4 PHI4B VDD VSS stage2
+VINJ INM X2 dc 0 ac 1
+XA2 VCM2 INM OUT2 IB_OTA2 VDD VSS ota_5t
+
+* dc path for the floating x2 in hold
+* it holds x2 at out2 less (VRST2 - VCM2), so out2 sits at VRST2 as after the precharge; 100 MOhm
+* with the 400 fF at x2 corners near 4 kHz, below the sweep, and still outweighs the switches' leakage
+RDC OUT2 DC_LEVEL 100Meg
+VDC DC_LEVEL X2 {0.17*vdd}
+
+* next stages, reset sample switch closed
+XBUF OUT2 BUF IB_BUF VDD VSS buffer
+XSH BUF OUTR OUTS SHR VSS VDD VSS sample_hold
+RSHR VDD SHR 1k
+
+* wire estimates between blocks
+Cw_out1 OUT1 VSS 15f
+Cw_out2 OUT2 VSS 10f
+Cw_buf BUF VSS 10f
+Cw_outr OUTR VSS 8f
+Cw_outs OUTS VSS 8f
+.ends
+
+VDD VDD 0 {vdd}
+
+* hold: phi4 low, phi4b high
+VPHI4_HOLD PHI4_HOLD_SOURCE 0 0
+RPHI4_HOLD PHI4_HOLD_SOURCE PHI4_HOLD 1k
+VPHI4B_HOLD PHI4B_HOLD_SOURCE 0 {vdd}
+RPHI4B_HOLD PHI4B_HOLD_SOURCE PHI4B_HOLD 1k
+XHOLD PHI4_HOLD PHI4B_HOLD VDD 0 stage2_loop
+
+* reset: phi4 high, phi4b low
+VPHI4_RESET PHI4_RESET_SOURCE 0 {vdd}
+RPHI4_RESET PHI4_RESET_SOURCE PHI4_RESET 1k
+VPHI4B_RESET PHI4B_RESET_SOURCE 0 0
+RPHI4B_RESET PHI4B_RESET_SOURCE PHI4B_RESET 1k
+XRESET PHI4_RESET PHI4B_RESET VDD 0 stage2_loop
+
+.control
+save xhold.x2 xhold.inm xhold.out2 xreset.x2 xreset.inm xreset.out2 xhold.xa2.tail xreset.xa2.tail
+op
+let tail_hold = v(xhold.xa2.tail)
+let out2_hold = v(xhold.out2)
+let out2_reset = v(xreset.out2)
+echo "ota2_tail_v = $&tail_hold"
+echo "out2_hold_v = $&out2_hold"
+echo "out2_reset_v = $&out2_reset"
+
+ac dec 40 100k 10G
+set wr_singlescale
+set wr_vecnames
+let loop = -v(xhold.x2) / v(xhold.inm)
+wrdata loop_hold.txt loop
+let loop = -v(xreset.x2) / v(xreset.inm)
+wrdata loop_reset.txt loop
+.endc
+.end

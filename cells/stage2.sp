@@ -1,0 +1,34 @@
+.subckt stage2 OUT1 X2 OUT2 VRST2 PHI4 PHI4B VDD VSS
+
+* reset drive
+XI1N PHI4_N PHI4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter, two switch gates
+XI1P PHI4_N PHI4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
+XI2N PHI4_P PHI4_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter, two switch gates
+XI2P PHI4_P PHI4_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
+
+* hold drive
+XI3N PHI4B_N PHI4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter, one switch gate
+XI3P PHI4B_N PHI4B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
+XI4N PHI4B_P PHI4B_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter, one switch gate
+XI4P PHI4B_P PHI4B_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
+
+* s4, unity feedback
+XS4N OUT2 PHI4_P X2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lvt, near 20 kOhm worst case, far below what would add a pole to the reset loop
+XS4P OUT2 PHI4_N X2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt minimum length, twice the nfet
+
+* c4 precharge to vrst2
+XSPN PLATE PHI4_P VRST2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lvt, same as s4
+XSPP PLATE PHI4_N VRST2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, same as s4
+
+* c4 to out2 in hold
+XSHN PLATE PHI4B_P OUT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lvt, same as s4
+XSHP PLATE PHI4B_N OUT2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, same as s4
+
+* coupling and feedback capacitors
+XC3 X2 OUT1 sky130_fd_pr__cap_mim_m3_1 W=9.7 L=9.7 ; 200 fF, bottom plate on out1
+XC4 X2 PLATE sky130_fd_pr__cap_mim_m3_1 W=9.7 L=9.7 ; equal to XC3 for unity gain, bottom plate on the switched side
+
+* wire estimates
+Cw_x2 X2 VSS 4f ; x2 wire estimate
+Cw_plate PLATE VSS 12f ; estimate, mostly c4's bottom plate to substrate
+.ends
