@@ -59,6 +59,11 @@ VPHI4B_RESET PHI4B_RESET_SOURCE 0 0
 RPHI4B_RESET PHI4B_RESET_SOURCE PHI4B_RESET 1k
 XRESET PHI4_RESET PHI4B_RESET VDD 0 stage2_loop
 
+* start the operating point at the intended levels, so that a loop of the wrong
+* sign settles at its unstable balance and shows as regenerative
+.nodeset v(xhold.out2)={0.75*vdd} v(xhold.x2)={0.58*vdd} v(xhold.inm)={0.58*vdd}
+.nodeset v(xreset.out2)={0.58*vdd} v(xreset.x2)={0.58*vdd} v(xreset.inm)={0.58*vdd}
+
 .control
 save xhold.x2 xhold.inm xhold.out2 xreset.x2 xreset.inm xreset.out2 xhold.xa2.tail xreset.xa2.tail
 op
