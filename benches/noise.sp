@@ -16,7 +16,7 @@ CCOL COL 0 1p ; column line and the other pixels on it, an estimate
 
 * column as in the channel, phases held at amplify
 XBIAS IBIAS IB_COL IB_OTA1 IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
-XSINK COL IB_COL VSS column_source
+XSINK COL IB_COL PHI1 VDD VSS column_source
 XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
 XA1 REF1 X1 OUT1 IB_OTA1 VDD VSS ota_fc
 XTRIM X1 CODE0 CODE1 CODE2 CODE3 CODE4 TRIM VTL VTH VDD VSS trim_dac
@@ -33,6 +33,8 @@ Cw_buf BUF VSS 10f
 RX1 X1 OUT1 1e12 noisy=0
 RX2 X2 OUT2 1e12 noisy=0
 RREF REF1 VREF1 1e12 noisy=0
+* the sink's gate is held through the read; this stands in for the sample taken in phi1
+RHOLD xsink.gate IB_COL 1e9 noisy=0
 
 * static phases
 VRSTB RSTB 0 {vdd}

@@ -28,10 +28,12 @@ set stage1 [expr {[measure::cds_noise $freqs [measure::column $table $index] $in
 set parts {}
 set position 0
 foreach name $names {
-    if {[regexp {^onoise_[a-z]\.x([a-z0-9]+)\.(.*)$} $name -> block rest]
-            && ![regexp {_(1overf|thermal|id|rd|rs|rg|rb|flicker|shot)$} $rest]} {
-        set part [expr {[measure::cds_noise $freqs [measure::column $table $position] $interval] / $chain_gain}]
-        dict set parts $block [expr {[expr {[dict exists $parts $block] ? [dict get $parts $block] : 0.0}] + $part ** 2}]
+    if {[regexp {^onoise[._]([a-z])\.x([a-z0-9]+)\.(.*\.)?([^.]+)$} $name -> kind block path last]} {
+        set whole [expr {$kind eq "m" ? [string match m* $last] : ![regexp {_(1overf|thermal)$} $last]}]
+        if {$whole} {
+            set part [expr {[measure::cds_noise $freqs [measure::column $table $position] $interval] / $chain_gain}]
+            dict set parts $block [expr {[expr {[dict exists $parts $block] ? [dict get $parts $block] : 0.0}] + $part ** 2}]
+        }
     }
     incr position
 }

@@ -4,7 +4,7 @@
 XBIAS IBIAS IB_COL IB_OTA1 IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
 
 * column current source
-XSINK COL IB_COL VSS column_source
+XSINK COL IB_COL PHI1 VDD VSS column_source
 
 * first stage, gain 16
 XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1

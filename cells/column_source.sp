@@ -1,11 +1,19 @@
-.subckt column_source COL IBN VSS
+.subckt column_source COL IBN PHI1 VDD VSS
 
 * reference
 XMD IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2 uA, one quarter of the sink
 
-* gate filter
-XCF IBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; the diode's 1/gm and 2 pF roll its noise off near 1 MHz, because mirrored 1:4 it would otherwise dominate the sink
+* gate sampled during phi1 and held through the read
+* the mirror and bias noise is then frozen on the gate from 1.10 us on and cancels between SHR and SHS
+XSW IBN PHI1_GATE GATE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long for a small injection step, which is the same in every read
+XHOLD GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; 2 pF, the off switch's leakage moves it by microvolts over a read
+
+* phi1 drivers
+XINV1N PHI1_BAR PHI1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+XINV1P PHI1_BAR PHI1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet about twice the nfet
+XINV2N PHI1_GATE PHI1_BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+XINV2P PHI1_GATE PHI1_BAR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet about twice the nfet
 
 * sink
-XMS COL IBN VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=4 nf=4 ad=3.48 as=5.22 pd=13.16 ps=19.74 ; 8 uA, L 4 um for 1/f, vdsat near 0.12 V
+XMS COL GATE VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=4 nf=4 ad=3.48 as=5.22 pd=13.16 ps=19.74 ; 8 uA, L 4 um for 1/f, vdsat near 0.12 V
 .ends
