@@ -6,7 +6,9 @@ set decision_noise 1.5e-3
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-expr {srand($env(SIGNOFF_SEED))}
+# a nominal run has no seed and no mismatch; its decision noise starts from 0
+set seed [expr {$env(SIGNOFF_SEED) eq "" ? 0 : $env(SIGNOFF_SEED)}]
+expr {srand($seed)}
 
 # staircase on the comparator inputs: one level a latch period
 set low_level -12e-3
@@ -43,7 +45,7 @@ RBIAS VDD IBIAS 100meg
 
 * pixel held in reset, as in calibration
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
-CPD FD 0 1.4f
+CPD FD 0 0.1f
 CCOL COL 0 1p
 VRSTB RSTB 0 0
 VSEL SEL 0 \{vdd\}
@@ -113,7 +115,8 @@ wrdata trip.txt v(cmp) v(outr) v(outs)
 "
 close $handle
 
-if {[catch {exec ngspice -b $deck -o [file join $folder trim.log] 2>@1} message]} {
+cd $folder
+if {[catch {exec ngspice -b trim.sp -o trim.log 2>@1} message]} {
     error "trim: ngspice failed: $message"
 }
 
