@@ -16,7 +16,7 @@ RBIAS VDD IBIAS 100meg
 
 * pixel and photodiode
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
-CPD FD 0 1.4f ; photodiode junction, brings FD to about 2.1 fF (77 uV per electron)
+CPD FD 0 0.1f ; photodiode junction; the pixel itself holds about 1.99 fF on FD, so FD totals 2.08 fF (77 uV per electron)
 IPD FD 0 PWL(0 0
 + 42.10u 0 42.11u 0 42.13u {150*qe/20n} 42.15u {150*qe/20n} 42.17u 0
 + 47.10u 0 47.11u 0 47.13u {400*qe/20n} 47.15u {400*qe/20n} 47.17u 0
