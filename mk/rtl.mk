@@ -1,0 +1,13 @@
+IVERILOG ?= iverilog
+RTL_DIR := build/rtl
+
+rtl: $(RTL_DIR)/cal_check.vvp
+
+# ngspice's d_cosim loads this image through ivlng, so it must come from the same Icarus release as its libvvp
+$(RTL_DIR)/cal_check.vvp: rtl/cal_sar.sv benches/cal_check.sv | $(RTL_DIR)
+	$(IVERILOG) -g2012 -o $@ -s cal_check rtl/cal_sar.sv benches/cal_check.sv
+
+$(RTL_DIR):
+	mkdir -p $@
+
+.PHONY: rtl
