@@ -2,19 +2,20 @@ source [file join [file dirname [file normalize [info script]]] .. scripts measu
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) channel.txt]]
 set names [dict get $table names]
-foreach name {v(outr) v(outs) v(col) v(fd) v(xdut.out1) v(done) v(counted) v(checked) v(calclk)
-        v(cal_start) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)} {
+foreach {key name} {outr v(outr) outs v(outs) col v(col) fd v(fd) out1 v(xdut.out1) done v(done)
+        counted v(counted) checked v(checked) calclk v(calclk) cal_start v(cal_start) code0 v(code0)
+        code1 v(code1) code2 v(code2) code3 v(code3) code4 v(code4) supply i(vdd)} {
     set index [lsearch -exact $names $name]
     if {$index < 0} {
         error "channel: no column $name in channel.txt"
     }
-    set trace($name) [measure::column $table $index]
+    set trace($key) [measure::column $table $index]
 }
 set times [measure::column $table 0]
 set vdd $env(SIGNOFF_VDD)
 set half [expr {$vdd / 2.0}]
 set period 5e-6
-set first_read 8
+set first_read 10
 set reads 4
 
 proc at {name t} {
@@ -22,26 +23,26 @@ proc at {name t} {
 }
 
 # calibration
-set start [lindex [measure::crossings $times $trace(v(cal_start)) $half 1] 0]
-set done [lindex [measure::crossings $times $trace(v(done)) $half 1] 0]
+set start [lindex [measure::crossings $times $trace(cal_start) $half 1] 0]
+set done [lindex [measure::crossings $times $trace(done) $half 1] 0]
 if {$start eq "" || $done eq ""} {
     error "channel: calibration never started or never finished"
 }
 set clocks 0
-foreach edge [measure::crossings $times $trace(v(calclk)) $half 1] {
+foreach edge [measure::crossings $times $trace(calclk) $half 1] {
     if {$edge > $start && $edge < $done} {
         incr clocks
     }
 }
 set code 0
 foreach bit {0 1 2 3 4} {
-    if {[at v(code$bit) [expr {$first_read * $period}]] > $half} {
+    if {[at code$bit [expr {$first_read * $period}]] > $half} {
         incr code [expr {1 << $bit}]
     }
 }
 puts "final_code = $code"
-set checked [expr {[at v(checked) [expr {$first_read * $period}]] > $half}]
-set counted [expr {[at v(counted) [expr {$first_read * $period}]] > $half}]
+set checked [expr {[at checked [expr {$first_read * $period}]] > $half}]
+set counted [expr {[at counted [expr {$first_read * $period}]] > $half}]
 if {$checked && $counted} {
     puts "cal_clocks = $clocks"
 } else {
@@ -50,9 +51,9 @@ if {$checked && $counted} {
 
 # fd during calibration reads, rstb held low
 set drift 0.0
-for {set cycle 1} {$cycle < $first_read} {incr cycle} {
+for {set cycle 2} {$cycle < $first_read} {incr cycle} {
     set t0 [expr {$cycle * $period}]
-    set change [expr {abs([at v(fd) [expr {$t0 + 3.5e-6}]] - [at v(fd) [expr {$t0 + 2.0e-6}]])}]
+    set change [expr {abs([at fd [expr {$t0 + 3.5e-6}]] - [at fd [expr {$t0 + 2.0e-6}]])}]
     set drift [expr {max($drift, $change)}]
 }
 puts "fd_drift_mv = [format %.4f [expr {1e3 * $drift}]]"
@@ -62,8 +63,8 @@ set drops {}
 set outputs {}
 for {set read 0} {$read < $reads} {incr read} {
     set t0 [expr {($first_read + $read) * $period}]
-    set drop [expr {[at v(col) [expr {$t0 + 2.0e-6}]] - [at v(col) [expr {$t0 + 3.5e-6}]]}]
-    set output [expr {[at v(outr) [expr {$t0 + 3.55e-6}]] - [at v(outs) [expr {$t0 + 3.55e-6}]]}]
+    set drop [expr {[at col [expr {$t0 + 2.0e-6}]] - [at col [expr {$t0 + 3.5e-6}]]}]
+    set output [expr {[at outr [expr {$t0 + 3.55e-6}]] - [at outs [expr {$t0 + 3.55e-6}]]}]
     puts "read${read}_col_drop_mv = [format %.3f [expr {1e3 * $drop}]]"
     puts "read${read}_output_mv = [format %.3f [expr {1e3 * $output}]]"
     lappend drops $drop
@@ -77,7 +78,7 @@ puts "dark_output_mv = [format %.3f [expr {1e3 * [lindex $outputs 0]}]]"
 set t0 [expr {$first_read * $period}]
 set low Inf
 set high -Inf
-foreach t $times v $trace(v(xdut.out1)) {
+foreach t $times v $trace(out1) {
     if {$t >= $t0 + 1.13e-6 && $t <= $t0 + 3.5e-6} {
         set low [expr {min($low, $v)}]
         set high [expr {max($high, $v)}]
@@ -88,5 +89,5 @@ puts "out1_dark_max_v = [format %.4f $high]"
 
 # supply, one read cycle with light
 set t0 [expr {($first_read + 1) * $period}]
-set current [measure::average $times $trace(i(vdd)) $t0 [expr {$t0 + $period}]]
+set current [measure::average $times $trace(supply) $t0 [expr {$t0 + $period}]]
 puts "supply_ua = [format %.3f [expr {-1e6 * $current}]]"
