@@ -30,22 +30,42 @@ XPC4 IB_BUF pcas source_buf VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 XP5 source_cmp pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XP0
 XPC5 IB_CMP pcas source_cmp VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XPC0
 
-* reference divider
-* every segment carries one contact head of about 0.7 kohm, and the lengths include it so the taps land on their fractions
-XD1 VREF1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; 225 kohm, 0.25 VDD, 2 uA in the whole string
-XD2 VTL VREF1 VSS sky130_fd_pr__res_high_po_0p35 l=44.26 ; 45 kohm, to 0.30 VDD
-XD3 VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.69 ; 5.6 kohm, VDD/160 for the trim step
-XD4 VCM2 VTH VSS sky130_fd_pr__res_high_po_0p35 l=246.66 ; 246 kohm, to 0.58 VDD
-XD5 VRST VCM2 VSS sky130_fd_pr__res_high_po_0p35 l=107.58 ; 108 kohm, to 0.70 VDD
-XD6 VRST2 VRST VSS sky130_fd_pr__res_high_po_0p35 l=44.26 ; 45 kohm, to 0.75 VDD
-XD7 VDD VRST2 VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; 225 kohm
+* reference strings
+* VRST2 and VREF1 each get a string of their own, so the plate precharge and the sample switch kick neither VRST nor the trim taps
+* lengths include the 0.72 kohm contact head of each segment, so the taps land on their fractions
+
+* vrst vcm2 vtl vth
+XR1 VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=134.72 ; 135 kohm, 4 uA in the 450 kohm string
+XR2A VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; 22.5 kohm unit, eight in parallel give the VDD/160 trim step
+XR2B VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
+XR2C VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
+XR2D VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
+XR2E VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
+XR2F VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
+XR2G VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
+XR2H VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
+XR3 VCM2 VTH VSS sky130_fd_pr__res_high_po_0p35 l=122.85 ; 123.2 kohm, to 0.58 VDD
+XR4 VRST VCM2 VSS sky130_fd_pr__res_high_po_0p35 l=53.31 ; 54 kohm, to 0.70 VDD
+XR5 VDD VRST VSS sky130_fd_pr__res_high_po_0p35 l=134.72 ; 135 kohm
+
+* vref1
+XS1 VREF1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; 225 kohm unit, 2 uA in four units
+XS2 ref1_middle VREF1 VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
+XS3 ref1_upper ref1_middle VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
+XS4 VDD ref1_upper VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
+
+* vrst2
+XT1 rst2_lower VSS VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit, 2 uA in four units
+XT2 rst2_middle rst2_lower VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
+XT3 VRST2 rst2_middle VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
+XT4 VDD VRST2 VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
 
 * decoupling
-XCRST VRST VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF against the pixel reset charge
-XCREF1 VREF1 VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF, drives a sampled gate only
-XCCM2 VCM2 VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF, drives a gate only
-* keep VRST2 small because the 200 fF precharge each cycle must settle through the 170 kohm tap within 1 us
-XCRST2 VRST2 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, 0.2 us with the tap resistance
-XCTL VTL VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, trim plate charge and divider noise stay small over the read
-XCTH VTH VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, matched to XCTL
+XCRST VRST VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; 4 pF, halves the noise that FD takes from VRST during calibration
+XCCM2 VCM2 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, drives a gate only
+XCTL VTL VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; 4 pF, more would stretch power-up settling past 15 us at ss_cold
+XCTH VTH VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; 4 pF, matched to XCTL
+* keep the sampled references small because the kick each cycle must die out through the tap before the read
+XCREF1 VREF1 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 ; 0.5 pF, 80 ns with the 169 kohm tap
+XCRST2 VRST2 VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 ; 0.3 pF, the 200 fF plate settles to 20 uV within 1 us
 .ends

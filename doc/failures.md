@@ -9,3 +9,23 @@ The first pixel follower was a standard-threshold nfet of W 1 um, L 0.5 um. An o
 ## Read noise of the column sink's bias
 
 The first noise run (schematic, tt, 27 C) gave 237 uV at the follower gate against the 200 uV limit. Per-device parts showed 112 uV from the column sink and 121 uV from the bias cell. The sink mirrored its 2 uA reference 1:4, and the 2 pF gate filter put its pole near 3 MHz, inside the band that double sampling over 1.5 us passes, so the reference diode's noise and the bias cell's mirror noise reached COL. The sink's gate is now sampled during PHI1 onto its 2 pF capacitor and held through the read, so that noise is frozen and cancels between SHR and SHS. The same run then gave 183 uV, with the sink at 63 uV and the bias cell at 15 uV.
+
+## Folding sinks of the first-stage OTA
+
+With the column sink fixed, ota_fc still gave 162 uV of the 183 uV at the follower gate (schematic, tt, 27 C). Its folding sinks, W 64 um and L 4 um at 16 uA, sat in weak inversion with about twice the input device's gm, and the kit's nfet_01v8 makes about 2.1 times 4kT gm of channel noise. Sinks in strong inversion (W 16 um, L 8 um) lowered their gm but pushed the folding nodes to 0.35 V, which cost the OTA its gain at the bottom of out1's swing (55 dB at 0.45 V) and still left 50 uV per sink. The sinks now stay in weak inversion with a poly resistor of about 7.7 kOhm under each, which takes the headroom as a resistor's 4kT/R, and their reference devices carry matching resistors. The tail rose to 25 uA, and a 0.7 pF MIM load on the output narrows the noise bandwidth at the cost of some of the settling margin. The OTA's part fell to 53 uV and the read noise to 83 uV.
+
+## Stage-1 gain just inside its limit
+
+The first closed-loop gain at tt was 15.72 against a minimum of 15.68. The VREF1 sampling switch stepped REF1 by -0.69 mV as PHI1 fell, and stage 1 amplifies REF1 by about 20 once S1 opens, so out1 was still drifting when the reference sample was taken. A half-size dummy on REF1 now switches one gate delay after that switch opens, and both S1 and the VREF1 switch are twice their dummies' width, so overlap and channel charge match. The gain became 15.95.
+
+## Mirrors in different model bins
+
+Several mirrors first copied their reference with 15 to 27% error (the ota_fc tail at 14.6 uA instead of 20 uA, the bias outputs at 1.60 uA instead of 2 uA). The SKY130 models are binned by finger width, so devices of different finger widths do not share parameters. Every mirror now uses its reference's finger width and scales with the finger count or with repeated unit instances.
+
+## Native follower above its input
+
+At L 0.5 um the nfet_03v3_nvt is a depletion device, so the buffer's output sat 0.03 to 0.24 V above its input. The buffer follower now has L 0.9 um, the longest length that the kit models for it, with W 2 um for a 0.23 to 0.33 V shift.
+
+## Latch decisions and the simulator's time step
+
+The first comparator latch, a StrongARM with a bare tail switch, regenerated in well under a nanosecond, and with 1 ns time steps 24 to 41 of 75 decisions were wrong. Its tail now starts from a 2 uA mirror, so the input pair integrates for tens of nanoseconds, and a strong tail switch joins about 28 ns later so that the latch always finishes.
