@@ -29,3 +29,7 @@ At L 0.5 um the nfet_03v3_nvt is a depletion device, so the buffer's output sat 
 ## Latch decisions and the simulator's time step
 
 The first comparator latch, a StrongARM with a bare tail switch, regenerated in well under a nanosecond, and with 1 ns time steps 24 to 41 of 75 decisions were wrong. Its tail now starts from a 2 uA mirror, so the input pair integrates for tens of nanoseconds, and a strong tail switch joins about 28 ns later so that the latch always finishes.
+
+## References settling through the first calibration reads
+
+In the first whole-channel run (schematic, tt) FD moved by 21 mV between SHR and SHS in the first calibration read and by 6.7 mV in later ones, and the search landed on code 7 with the output still at +14 mV. The reference divider, 900 kOhm at 2 uA with 27 pF of decoupling spread along it, settled with a time constant near 5 us after power-up, and the VRST2 precharge of each cycle reached VRST through the shared string. The divider is now three strings: VRST2 and VREF1 each have their own, and the string for VRST, VCM2, VTL and VTH carries 4 uA with smaller decoupling. Every reference is within 20 uV by 12.3 us after the supply ramp, and the channel testbench starts the search at 14 us.
