@@ -15,7 +15,7 @@ set times [measure::column $table 0]
 set vdd $env(SIGNOFF_VDD)
 set half [expr {$vdd / 2.0}]
 set period 5e-6
-set first_read 10
+set first_read 11
 set reads 4
 
 proc at {name t} {
@@ -51,7 +51,7 @@ if {$checked && $counted} {
 
 # fd during calibration reads, rstb held low
 set drift 0.0
-for {set cycle 2} {$cycle < $first_read} {incr cycle} {
+for {set cycle [expr {int($start / $period)}]} {$cycle < $first_read} {incr cycle} {
     set t0 [expr {$cycle * $period}]
     set change [expr {abs([at fd [expr {$t0 + 3.5e-6}]] - [at fd [expr {$t0 + 2.0e-6}]])}]
     set drift [expr {max($drift, $change)}]
