@@ -4,16 +4,10 @@ ota_fc loop gain in the stage 1 amplify phase
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* bias from bench sources
-* VREF1, VTL and VTH come from bench sources through 10 kohm only until the bias cell exists.
-IBN vdd ibn 2u
-RBN vdd ibn 100meg
-VREF1_SOURCE vref1_source 0 {0.25*vdd}
-RREF1 vref1_source vref1 10k
-VTL_SOURCE vtl_source 0 {0.30*vdd}
-RTL vtl_source vtl 10k
-VTH_SOURCE vth_source 0 {0.30*vdd + vdd/160}
-RTH vth_source vth 10k
+* bias
+IBIAS vdd ibias 5u
+RBIAS vdd ibias 100meg
+XBIAS ibias ib_col ibn ib_ota2 ib_buf ib_cmp vrst vref1 vcm2 vrst2 vtl vth vdd vss bias
 
 * column line
 VCOL col_source 0 {0.70*vdd - 0.76}
@@ -42,10 +36,10 @@ RDC_X1 out1 x1 1g
 RDC_REF1 vref1 ref1 1g
 
 * stage 2 input as load
-* C3's far plate sits on stage 2's virtual ground, held here at VCM2.
-VCM2 vcm2 0 {0.58*vdd}
-XC3 out1 vcm2 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; C3, about 200 fF
-CW_OUT1 out1 vss 20f ; wire from stage 1 to C3, estimated
+* C3's far plate sits on stage 2's virtual ground, which ota_5t holds up to its 70 MHz crossover; an ideal source stands in for it
+VX2 x2 0 {0.58*vdd}
+XC3 out1 x2 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; C3, about 200 fF
+CW_OUT1 out1 vss 15f ; wire from stage 1 to C3, estimated
 
 .control
 set wr_singlescale

@@ -2,15 +2,10 @@ ota2_loop: loop gain of ota_5t in the second stage, hold and reset
 
 .subckt stage2_loop PHI4 PHI4B VDD VSS
 
-* bias stand-ins until the bias cell exists
-IOTA VDD IB_OTA2 2u
-ROTA VDD IB_OTA2 100Meg
-IBUF VDD IB_BUF 2u
-RBUF VDD IB_BUF 100Meg
-VCM VCM_SOURCE VSS {0.58*vdd}
-RCM VCM_SOURCE VCM2 10k
-VRST VRST_SOURCE VSS {0.75*vdd}
-RRST VRST_SOURCE VRST2 10k
+* bias
+IBIAS VDD IBIAS 5u
+RBIAS VDD IBIAS 100meg
+XBIAS IBIAS IB_COL IB_OTA1 IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
 
 * stage 1 output at its reset level
 * stage 1 in closed loop looks like about 1/(beta gm) = 250 kOhm, and near this loop's crossover

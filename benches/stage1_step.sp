@@ -6,16 +6,10 @@ stage 1 step response with the trim DAC attached
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* bias from bench sources
-* VREF1, VTL and VTH come from bench sources through 10 kohm only until the bias cell exists.
-IBN vdd ibn 2u
-RBN vdd ibn 100meg
-VREF1_SOURCE vref1_source 0 {0.25*vdd}
-RREF1 vref1_source vref1 10k
-VTL_SOURCE vtl_source 0 {0.30*vdd}
-RTL vtl_source vtl 10k
-VTH_SOURCE vth_source 0 {0.30*vdd + vdd/160}
-RTH vth_source vth 10k
+* bias
+IBIAS vdd ibias 5u
+RBIAS vdd ibias 100meg
+XBIAS ibias ib_col ibn ib_ota2 ib_buf ib_cmp vrst vref1 vcm2 vrst2 vtl vth vdd vss bias
 
 * column line
 VCOL col_source 0 PWL(0 {0.70*vdd - 0.76} 1.12u {0.70*vdd - 0.76} 1.122u {0.70*vdd - 0.81})
@@ -37,11 +31,15 @@ XS1 col x1 out1 ref1 vref1 phi1 phi2 vdd vss stage1
 XA1 ref1 x1 out1 ibn vdd vss ota_fc
 XTRIM x1 vss vss vss vss code_high trim vtl vth vdd vss trim_dac
 
-* stage 2 input as load
-* C3's far plate sits on stage 2's virtual ground, held here at VCM2.
-VCM2 vcm2 0 {0.58*vdd}
-XC3 out1 vcm2 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; C3, about 200 fF
-CW_OUT1 out1 vss 20f ; wire from stage 1 to C3, estimated
+* stage 2 as load, reset until 1.50 us and holding after it
+VPHI4 phi4_source 0 PWL(0 {vdd} 1.498u {vdd} 1.5u 0)
+RPHI4 phi4_source phi4 1k
+VPHI4B phi4b_source 0 PWL(0 0 1.518u 0 1.52u {vdd})
+RPHI4B phi4b_source phi4b 1k
+XS2 out1 x2 out2 vrst2 phi4 phi4b vdd vss stage2
+XA2 vcm2 x2 out2 ib_ota2 vdd vss ota_5t
+CW_OUT1 out1 vss 15f ; wire from stage 1 to C3, estimated
+CW_OUT2 out2 vss 10f ; estimated
 
 .save v(out1) v(col)
 .tran 1n 2.4u 0 2n
