@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16. Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 25 33
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - run or test, result
+   * - R1
+     - high
+     - An nfet reset held on through calibration at ss_cold and 1.7 V was soft, so FD crept 10 to 30 mV between SHR and SHS and the search landed 17 mV off.
+     - pfet_01v8_lvt reset on RSTB (active low), held low through calibration.
+     - channel testbench prints fd_drift_mv, the largest FD change between SHR and SHS in the calibration reads, held by the project row calibration_fd_drift (0.1 mV). Schematic: 0.068 mV at tt, 0.084 mV at ss_cold, 0.045 mV at ff_hot.
+   * - R2
+     - high
+     - ota_fc's standard pfet pair at 0.45 V common mode left 0.05 to 0.13 V for its tail at 1.7 V, losing tail current and settling.
+     - pfet_01v8_lvt input pair, tail kept above 0.2 V.
+     - ota_fc operating point at ss_cold: 0.50 V across the tail at 24.8 uA. stage1_step at ss_cold: settle_error_mv 0.020 mV, gain 15.997.
+   * - R3
+     - high
+     - Mid-rail transmission gates at ss_cold reached 0.8 MOhm, so SHS kept part of the previous trial and S4 put a pole into stage 2's reset loop.
+     - LVT devices in S4, the PHI4B switch, SHR and SHS; ota2_loop also in the reset configuration.
+     - on-resistance sweep at ss_cold from 0.3 to 1.5 V: worst 20.6 kOhm at 0.9 V. ota2_loop prints the lower margin of hold and reset: 90.8 degrees at ss_cold. The channel testbench at ss_cold calibrates from code 0 and reads dark after full-scale reads.
+   * - R4
+     - high
+     - The noise table left out the nfet 1/f of the column and folding sinks, referred later terms by 16 and used a 2.0 us interval.
+     - Sinks with L of 4 um or more, terms referred by the chain's own gain, CDS over 1.5 us. The column sink's gate is also sampled in PHI1 and held through the read, and ota_fc's folding sinks are degenerated.
+     - noise testbench prints read_noise_uv and each block's part. Schematic, tt: 82.8 uV at 27 C and 88.7 uV at 85 C. The first cut gave 237 uV (doc/failures.md).
+   * - R5
+     - medium
+     - Levels given only at 1.8 V hid VCM2 and ota_5t's tail at 1.7 V and out1 at the lowest code.
+     - VCM2 = 0.58 VDD, every reference VDD-ratiometric, levels given at 1.7, 1.8 and 1.9 V.
+     - ota2_loop at ss_cold prints ota2_tail_v 0.239 V. bias references within 0.004% of their fractions at all three corners.
+   * - R6
+     - medium
+     - A trim testbench reading only OUTR minus OUTS would see little offset, because the pre-trim spread is mostly the comparator's own offset.
+     - The offset rows judge the comparator-referred offset; the trim testbench finds each sample's trip point and reports the analog residual.
+     - tests/measure.test: trim-comparator-only, trim-swapped-inputs and trim-threshold-shift pass. trim testbench prints offset_before_mv, offset_after_mv and residual_mv.
+   * - R7
+     - medium
+     - Each decision sees about 1.5 mV rms of chain noise, which raises the residual and biases its mean.
+     - The trim search runs with seeded decision noise of 1.5 mV rms; the histogram judges the model after subtracting its dark level.
+     - trim testbench (measure::sar_search with measure::gaussian). The histogram waits for the model and is on the pending list.
+   * - R8
+     - medium
+     - The trim DAC's capacitance was missing from the feedback factor and from the stage-1 testbenches.
+     - The trim DAC is in every stage-1 testbench.
+     - stage1_step and ota1_loop include trim_dac; stage1_step at ss_cold settles to 0.020 mV.
+   * - R9
+     - medium
+     - CI time was budgeted as CPU time over 8 cores, while faults rerun their rows at every corner on 2 cores each.
+     - Trim samples start from an operating point and simulate one read per code; faults aim at closed_loop_gain and ota2_phase_margin.
+     - CI log, quoted in the README.
+   * - R10
+     - medium
+     - A residual "within one LSB of zero" has no margin against a small comparator offset, so cal_clocks went missing in some cases.
+     - A calibration counts when reads at the final code and its neighbour give opposite decisions.
+     - benches/cal_check.sv makes the two reads; channel testbench counts 6 clocks at tt, ss_cold and ff_hot. The test copy with a +1 mV comparator threshold shift has not been run.
+   * - R11
+     - low
+     - Gain against the signed column step would print about -13.4.
+     - Gain is OUTR minus OUTS over COL at SHR minus COL at SHS.
+     - tests/measure.test: gain-known and gain-sign. channel testbench: 13.13 at tt.
+   * - R12
+     - high
+     - A model with one gain cannot meet the 3 mV agreement over the ramp.
+     - The model takes its transfer from block runs, see R16.
+     - waits for the model, which is on the pending list.
+   * - R13
+     - medium
+     - COL at full scale fell to 0.16 to 0.20 V at ss_cold and 1.7 V.
+     - pfet reset with VRST = 0.70 VDD; the pixel follower is an LVT device of W 2 um.
+     - operating point at ss_cold: COL 0.435 V at reset. channel testbench at ss_cold: COL 0.437 V at reset, 0.456 V at SHS of the 600 e- read.
+   * - R14
+     - high
+     - Stage 1 released 0.1 us after RSTB rose would freeze part of the reset feedthrough on C1, so a dark read after calibration would drive out1 below the OTA's range.
+     - RSTB rises at 0.50 us, 0.60 us before PHI1 falls.
+     - project row dark_out1_low holds the lowest out1 between PHI2 and SHS in a dark read after calibration to 0.39 V at every corner. Schematic: 0.426 V at tt, 0.409 V at ss_cold, 0.459 V at ff_hot.
+   * - R15
+     - high
+     - The search drives OUTR minus OUTS to minus the comparator's offset, which the column ADC then digitises, and no row saw it.
+     - Project row analog_residual holds OUTR minus OUTS after the search, without the comparator's offset, to 5 mV sigma at every corner; the comparator is sized for a small offset.
+     - trim testbench prints residual_mv for each of 20 samples per corner.
+   * - R16
+     - high
+     - A model whose transfer is a table taken from the whole-channel run would agree with the transistors by construction, and a planted gain fault would move both.
+     - The model's transfer must come only from block runs (stage 1 gain and settling, stage 2, buffer, trim step); the whole-channel ramp is only its reference.
+     - waits for the model; the rule stands in the pending list.

@@ -16,7 +16,8 @@ bias: IBIAS (testbench) --> bias --> every block, VRST VREF1 VCM2 VRST2 VTL VTH
 
 ## Results
 
-RESULTS
+<!-- results -->
+<!-- end of results -->
 
 ## Blocks
 
