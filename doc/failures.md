@@ -33,3 +33,11 @@ The first comparator latch, a StrongARM with a bare tail switch, regenerated in 
 ## References settling through the first calibration reads
 
 In the first whole-channel run (schematic, tt) FD moved by 21 mV between SHR and SHS in the first calibration read and by 6.7 mV in later ones, and the search landed on code 7 with the output still at +14 mV. The reference divider, 900 kOhm at 2 uA with 27 pF of decoupling spread along it, settled with a time constant near 5 us after power-up, and the VRST2 precharge of each cycle reached VRST through the shared string. The divider is now three strings: VRST2 and VREF1 each have their own, and the string for VRST, VCM2, VTL and VTH carries 4 uA with smaller decoupling. Every reference is within 20 uV by 12.3 us after the supply ramp, and the channel testbench starts the search at 14 us.
+
+## Comparator disturbing the held samples
+
+The first trim runs (schematic, tt) showed OUTR move by +10 mV while OUTR was held and OUTS was sampled 75 mV higher, and the whole-channel reads showed OUTR depend on the signal. The comparator's native input pair, about 0.17 pF of gate on each input, shared one tail, so the tail followed OUTS and coupled through the other device's gate into the held OUTR. The column ADC reads OUTR and OUTS, so this was a gain and offset error of the product. Each input now drives a source follower with its own sink ahead of the preamplifier, so the inputs share no node. A held input now moves by 29 uV or less for a 0.8 V step on the other input, and by 1 uV or less across a LATCH event.
+
+## Comparator output flipping at the latch reset
+
+With simulator steps of 0.5 to 1 ns, the cross-coupled latch landed in its other state when LATCH fell, although it held at 0.1 ns steps. The latch outputs carried too little capacitance against the drive of the reset devices. A 12 fF MIM load on each latch output now makes the decision hold at every maximum step from 0.3 to 10 ns.
