@@ -1,51 +1,66 @@
-ota_fc loop gain in the stage 1 amplify phase
+ota_fc loop gain in stage 1, amplify and reset phases
 
-* supplies
-VDD vdd 0 {vdd}
-VSS vss 0 0
+.subckt stage1_loop PHI1 PHI2 VDD VSS
 
 * bias
-IBIAS vdd ibias 5u
-RBIAS vdd ibias 100meg
-XBIAS ibias ib_col ibn ib_ota2 ib_buf ib_cmp vrst vref1 vcm2 vrst2 vtl vth vdd vss bias
+IBIAS VDD IBIAS 5u
+RBIAS VDD IBIAS 100meg
+XBIAS IBIAS IB_COL IBN IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
 
-* column line
-VCOL col_source 0 {0.70*vdd - 0.76}
-RCOL col_source col 10k ; pixel follower output resistance
-CCOL col vss 1p ; other pixels on the column line, estimated
-
-* amplify phase, PHI1 low and PHI2 high
-VPHI1 phi1_source 0 0
-RPHI1 phi1_source phi1 1k
-VPHI2 phi2_source 0 {vdd}
-RPHI2 phi2_source phi2 1k
+* pixel with its gate floating, as after RSTB rises
+VFD FD_SOURCE VSS {0.70*vdd + 0.055}
+RFD FD_SOURCE FD 1e12
+XPIX FD COL RSTB SEL VRST VDD VSS pixel
+VRSTB RSTB VSS {vdd}
+VSEL SEL VSS {vdd}
+XSINK COL IB_COL PHI1 VDD VSS column_source
+CCOL COL VSS 1p ; column line and the other pixels on it, estimated
 
 * trim code 10000, TRIM held low
-VCODE_HIGH code_high 0 {vdd}
-VTRIM trim 0 0
+VCODE_HIGH CODE_HIGH VSS {vdd}
+VTRIM TRIM VSS 0
 
 * stage 1, loop broken at the OTA's inverting input
-XS1 col x1 out1 ref1 vref1 phi1 phi2 vdd vss stage1
-XA1 ref1 inm out1 ibn vdd vss ota_fc
-VINJECT inm x1 DC 0 AC 1
-XTRIM x1 vss vss vss vss code_high trim vtl vth vdd vss trim_dac
+XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
+XA1 REF1 INM OUT1 IBN VDD VSS ota_fc
+VINJECT INM X1 DC 0 AC 1
+XTRIM X1 VSS VSS VSS VSS CODE_HIGH TRIM VTL VTH VDD VSS trim_dac
 
-* dc fixtures
+* dc fixtures for the floating nodes of the amplify phase
 * 1 Gohm rather than more, because ngspice's gmin on the junctions at X1 and REF1 would otherwise pull both nodes.
-RDC_X1 out1 x1 1g
-RDC_REF1 vref1 ref1 1g
+RDC_X1 OUT1 X1 1g
+RDC_REF1 VREF1 REF1 1g
 
 * stage 2 input as load
 * C3's far plate sits on stage 2's virtual ground, which ota_5t holds up to its 70 MHz crossover; an ideal source stands in for it
-VX2 x2 0 {0.58*vdd}
-XC3 out1 x2 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; C3, about 200 fF
-CW_OUT1 out1 vss 15f ; wire from stage 1 to C3, estimated
+VX2 X2 VSS {0.58*vdd}
+XC3 OUT1 X2 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; C3, about 200 fF
+CW_OUT1 OUT1 VSS 15f ; wire from stage 1 to C3, estimated
+.ends
+
+VDD VDD 0 {vdd}
+
+* amplify: phi1 low, phi2 high
+VPHI1_AMP PHI1_AMP_SOURCE 0 0
+RPHI1_AMP PHI1_AMP_SOURCE PHI1_AMP 1k
+VPHI2_AMP PHI2_AMP_SOURCE 0 {vdd}
+RPHI2_AMP PHI2_AMP_SOURCE PHI2_AMP 1k
+XAMP PHI1_AMP PHI2_AMP VDD 0 stage1_loop
+
+* reset: phi1 high, phi2 low
+VPHI1_RESET PHI1_RESET_SOURCE 0 {vdd}
+RPHI1_RESET PHI1_RESET_SOURCE PHI1_RESET 1k
+VPHI2_RESET PHI2_RESET_SOURCE 0 0
+RPHI2_RESET PHI2_RESET_SOURCE PHI2_RESET 1k
+XRESET PHI1_RESET PHI2_RESET VDD 0 stage1_loop
 
 .control
 set wr_singlescale
 set wr_vecnames
 ac dec 20 100 1g
-let loop = -v(x1)/v(inm)
+let loop = -v(xamp.x1)/v(xamp.inm)
 wrdata loop.txt loop
+let loop = -v(xreset.x1)/v(xreset.inm)
+wrdata loop_reset.txt loop
 .endc
 .end

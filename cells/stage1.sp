@@ -30,6 +30,13 @@ XSREF VREF1 PHI1_GATE REF1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 a
 XREFDUMMY REF1 PHI1_LATE REF1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of XSREF's gate
 XCHOLD REF1 VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; about 0.52 pF, kT/C near 90 uV and a small step from XSREF
 
+* reset-phase compensation
+* in reset the OTA runs at unity feedback, where its second pole left 13 to 17 degrees of margin;
+* this RC load is switched in only during phi1, so the amplify phase keeps its speed
+XSCOMP OUT1 PHI1_GATE COMP_TOP VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a few hundred ohms, small against the series resistor
+XRCOMP COMP_TOP COMP_MID VSS sky130_fd_pr__res_high_po_0p35 l=6.7 ; about 8 kOhm with its contact heads, zero near 5 MHz
+XCCOMP COMP_MID VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; about 4 pF
+
 * phi1 drivers
 XPHI1INV_N PHI1_BAR PHI1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
 XPHI1INV_P PHI1_BAR PHI1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet about twice the nfet for equal edges

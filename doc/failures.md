@@ -41,3 +41,7 @@ The first trim runs (schematic, tt) showed OUTR move by +10 mV while OUTR was he
 ## Comparator output flipping at the latch reset
 
 With simulator steps of 0.5 to 1 ns, the cross-coupled latch landed in its other state when LATCH fell, although it held at 0.1 ns steps. The latch outputs carried too little capacitance against the drive of the reset devices. A 12 fF MIM load on each latch output now makes the decision hold at every maximum step from 0.3 to 10 ns.
+
+## Stage 1 ringing in its reset phase
+
+The first run of the whole channel at ss transistors with low resistors and capacitors (1.7 V, -20 C) put out1 at 0.388 V in a dark read after calibration, below the 0.39 V limit of the project row dark_out1_low. The RSTB edge at 0.50 us steps COL by about 45 mV, and during PHI1 ota_fc runs at unity feedback through S1. X1 was still ringing 1.2 mV away from REF1 when PHI1 fell at 1.10 us, and stage 1 then amplified that by about 20. An AC loop in the reset phase gave 13 to 17 degrees of phase margin, because the unity-feedback crossover near 10 MHz sat on the OTA's second pole; the amplify phase, at a feedback factor of about 1/20, had 87 degrees. A 4 pF MIM capacitor behind about 8 kOhm of poly is now switched onto out1 during PHI1 only, which gives 64 to 68 degrees in the reset phase and leaves the amplify phase alone. ota1_loop now also measures the reset phase, held by the project row ota1_reset_phase_margin, and out1 in that dark read is 0.408 V.
