@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test channel signoff clean crossings
+.PHONY: all check test channel signoff clean crossings threshold-shift
 
 all: rtl
 
@@ -32,3 +32,13 @@ crossings: rtl
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim mk/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	done; done; exit $$status
+
+# the whole channel with a +1 mV comparator threshold shift, outside CI
+threshold-shift: rtl
+	rm -rf build/threshold_shift && mkdir -p build/threshold_shift
+	git ls-files | tar -cf - -T - | tar -xf - -C build/threshold_shift
+	cp -r build/rtl build/threshold_shift/build_rtl
+	cd build/threshold_shift && mkdir -p build && mv build_rtl build/rtl && patch -p1 < tests/cases/comparator_threshold_shift.patch
+	@status=0; for corner in tt ss_cold ff_hot; do \
+		(cd build/threshold_shift && signoff sim signoff/channel.toml channel --corner $$corner) || status=1; \
+	done; exit $$status
