@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test channel signoff clean crossings threshold-shift
+.PHONY: all check test channel signoff clean crossings threshold-shift short-sinks test-copy
 
 all: rtl
 
@@ -33,12 +33,20 @@ crossings: rtl
 		signoff sim mk/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	done; done; exit $$status
 
-# the whole channel with a +1 mV comparator threshold shift, outside CI
-threshold-shift: rtl
-	rm -rf build/threshold_shift && mkdir -p build/threshold_shift
-	git ls-files | tar -cf - -T - | tar -xf - -C build/threshold_shift
-	cp -r build/rtl build/threshold_shift/build_rtl
-	cd build/threshold_shift && mkdir -p build && mv build_rtl build/rtl && patch -p1 < tests/cases/comparator_threshold_shift.patch
-	@status=0; for corner in tt ss_cold ff_hot; do \
-		(cd build/threshold_shift && signoff sim signoff/channel.toml channel --corner $$corner) || status=1; \
+# test copies of the project with a patch from tests/cases, run outside CI
+# threshold-shift: a +1 mV comparator threshold, calibration must still count
+# short-sinks: 1 um column and folding sinks, their 1/f noise in the read noise
+threshold-shift:
+	$(MAKE) test-copy NAME=comparator_threshold_shift BENCH=channel CORNERS="tt ss_cold ff_hot"
+
+short-sinks:
+	$(MAKE) test-copy NAME=short_sinks BENCH=noise CORNERS=tt
+
+test-copy: rtl
+	rm -rf build/test_copy/$(NAME) && mkdir -p build/test_copy/$(NAME)/build
+	git ls-files | tar -cf - -T - | tar -xf - -C build/test_copy/$(NAME)
+	cp -r build/rtl build/test_copy/$(NAME)/build/rtl
+	cd build/test_copy/$(NAME) && patch -p1 < tests/cases/$(NAME).patch
+	@status=0; for corner in $(CORNERS); do \
+		(cd build/test_copy/$(NAME) && signoff sim signoff/channel.toml $(BENCH) --corner $$corner) || status=1; \
 	done; exit $$status
