@@ -29,10 +29,15 @@ if {$start eq "" || $done eq ""} {
     error "channel: calibration never started or never finished"
 }
 set clocks 0
+set edges {}
 foreach edge [measure::crossings $times $trace(calclk) $half 1] {
     if {$edge > $start && $edge < $done} {
         incr clocks
+        lappend edges $edge
     }
+}
+if {$clocks == 0} {
+    error "channel: no calibration clock between CAL_START and DONE"
 }
 set code 0
 foreach bit {0 1 2 3 4} {
@@ -49,9 +54,11 @@ if {$checked && $counted} {
     puts "note: calibration does not count (checked $checked, opposite decisions $counted), so no cal_clocks"
 }
 
-# fd during calibration reads, rstb held low
+# fd in the reads whose decisions the search takes, rstb held low
+# the read before the first clock is left out, because that clock only loads the trial code
+set first_clock [lindex $edges 0]
 set drift 0.0
-for {set cycle [expr {int($start / $period)}]} {$cycle < $first_read} {incr cycle} {
+for {set cycle [expr {int($first_clock / $period) + 1}]} {$cycle < $first_read} {incr cycle} {
     set t0 [expr {$cycle * $period}]
     set change [expr {abs([at fd [expr {$t0 + 3.5e-6}]] - [at fd [expr {$t0 + 2.0e-6}]])}]
     set drift [expr {max($drift, $change)}]
