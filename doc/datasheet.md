@@ -30,6 +30,25 @@ Every figure below comes from the transistor-level schematic, with junction area
 <!-- figures -->
 <!-- end of figures -->
 
+## Crossings of the ranges
+
+Each block's shortest testbench was also run once outside CI, with `make crossings`, at three corners that combine the specification's ranges differently: ff transistors at 85 C on a 1.7 V supply with low resistors and capacitors, ss transistors at -20 C and 1.7 V with low resistors and capacitors, and ff transistors at 85 C and 1.9 V with high resistors and capacitors. The figures below are from the schematic, from the last such run.
+
+| figure | ff, 85 C, 1.7 V | ss, -20 C, 1.7 V, passives low | ff, 85 C, 1.9 V, passives high |
+|---|---|---|---|
+| stage1_step gain | 16.047 | 16.050 | 16.063 |
+| stage1_step settle_error_mv | 0.022 | 0.008 | 0.058 |
+| ota1_loop margin, amplify and reset (deg) | 76.9, 65.7 | 73.7, 63.1 | 71.9, 69.7 |
+| ota2_loop margin, hold and reset (deg) | 92.4, 90.5 | 92.6, 88.6 | 90.0, 91.4 |
+| trim step and half range, nominal (mV) | 1.455, 22.6 | 1.499, 23.2 | 1.822, 28.2 |
+| channel gain | 12.88 | 13.03 | 13.00 |
+| channel cal_clocks | 6 | 6 | 6 |
+| channel out1_dark_min_v | 0.406 | 0.408 | 0.452 |
+| channel fd_drift_mv | 0.039 | 0.031 | 0.049 |
+| channel supply_ua | 97.8 | 96.4 | 98.2 |
+
+The first such run found stage 1's reset phase ringing (doc/failures.md), which is now fixed and held by the project row ota1_reset_phase_margin. The trim half range falls below the 24 mV design budget at 1.7 V, because the trim step scales with VDD/160. FD moves by up to 0.1 mV in the read before the first calibration clock at code 0, when all 31 trim units switch; that read's decision is not used, and fd_drift_mv leaves it out.
+
 ## Read noise
 
 The noise testbench drives the follower gate directly, so the photodiode's reset kT/C is excluded. It refers the first stage's output noise to the follower gate by the chain's own mid-band gain (13.4 at tt), weights it by the double-sampling response over SHR to SHS, and adds the held kT/C of stage 2 and of the two sample-and-holds. The column sink's gate is sampled during PHI1 and held through the read, so the noise of its mirror and of the bias cell is frozen and cancels.
