@@ -47,7 +47,7 @@ Each block's shortest testbench was also run once outside CI, with `make crossin
 | channel fd_drift_mv | 0.039 | 0.031 | 0.049 |
 | channel supply_ua | 97.8 | 96.4 | 98.2 |
 
-The first such run found stage 1's reset phase ringing (doc/failures.md), which is now fixed and held by the project row ota1_reset_phase_margin. The trim half range falls below the 24 mV design budget at 1.7 V, because the trim step scales with VDD/160. FD moves by up to 0.1 mV in the read before the first calibration clock at code 0, when all 31 trim units switch; that read's decision is not used, and fd_drift_mv leaves it out.
+The first such run found stage 1's reset phase ringing (doc/failures.md), which is now fixed and held by the project row ota1_reset_phase_margin. The trim half range falls below the 24 mV design budget at 1.7 V, because the trim step scales with VDD/160. FD moves by up to 0.1 mV in the read before the first calibration clock at code 0, when all 31 trim units switch; that read's decision is not used, and fd_drift_mv leaves it out. The first two fd_drift_mv figures above were printed while that read was still counted, so they are upper bounds.
 
 ## Read noise
 
