@@ -16,27 +16,27 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - high
      - An nfet reset held on through calibration at ss_cold and 1.7 V was soft, so FD crept 10 to 30 mV between SHR and SHS and the search landed 17 mV off.
      - pfet_01v8_lvt reset on RSTB (active low), held low through calibration.
-     - channel testbench prints fd_drift_mv, the largest FD change between SHR and SHS in the calibration reads, held by the project row calibration_fd_drift (0.1 mV). Schematic: 0.068 mV at tt, 0.084 mV at ss_cold, 0.045 mV at ff_hot.
+     - channel testbench prints fd_drift_mv, the largest FD change between SHR and SHS in the calibration reads whose decisions the search takes, held by the project row calibration_fd_drift (0.1 mV) at every corner. Figures are in the README's table of results.
    * - R2
      - high
      - ota_fc's standard pfet pair at 0.45 V common mode left 0.05 to 0.13 V for its tail at 1.7 V, losing tail current and settling.
      - pfet_01v8_lvt input pair, tail kept above 0.2 V.
-     - ota_fc operating point at ss_cold: 0.50 V across the tail at 24.8 uA. stage1_step at ss_cold: settle_error_mv 0.020 mV, gain 15.997.
+     - ota_fc operating point at ss_cold, run outside CI: 0.50 V across the tail at 24.8 uA. stage1_step at ss_cold (settling).
    * - R3
      - high
      - Mid-rail transmission gates at ss_cold reached 0.8 MOhm, so SHS kept part of the previous trial and S4 put a pole into stage 2's reset loop.
      - LVT devices in S4, the PHI4B switch, SHR and SHS; ota2_loop also in the reset configuration.
-     - on-resistance sweep at ss_cold from 0.3 to 1.5 V: worst 20.6 kOhm at 0.9 V. ota2_loop prints the lower margin of hold and reset: 90.8 degrees at ss_cold. The channel testbench at ss_cold calibrates from code 0 and reads dark after full-scale reads.
+     - an on-resistance sweep at ss_cold from 0.3 to 1.5 V, run outside CI while the switches were sized: worst 20.6 kOhm at 0.9 V. ota2_loop prints the lower margin of hold and reset at every corner (ota2_phase_margin). The channel testbench calibrates from code 0 at every corner. A dark read after a full-scale read is not in the testbench yet.
    * - R4
      - high
      - The noise table left out the nfet 1/f of the column and folding sinks, referred later terms by 16 and used a 2.0 us interval.
      - Sinks with L of 4 um or more, terms referred by the chain's own gain, CDS over 1.5 us. The column sink's gate is also sampled in PHI1 and held through the read, and ota_fc's folding sinks are degenerated.
-     - noise testbench prints read_noise_uv and each block's part. Schematic, tt: 82.8 uV at 27 C and 88.7 uV at 85 C. The first cut gave 237 uV (doc/failures.md).
+     - noise testbench prints read_noise_uv and each block's part at 27 and 85 C (read_noise). The first cut gave 237 uV (doc/failures.md). ``make short-sinks`` runs a test copy with the column and folding sinks at L = 1 um: 104 uV at 27 C and 109 uV at 85 C against 83 and 89 uV, with the column sink's part up from 49 to 77 uV. It no longer exceeds 200 uV, because the sink's gate is now held through the read and the folding sinks are degenerated.
    * - R5
      - medium
      - Levels given only at 1.8 V hid VCM2 and ota_5t's tail at 1.7 V and out1 at the lowest code.
      - VCM2 = 0.58 VDD, every reference VDD-ratiometric, levels given at 1.7, 1.8 and 1.9 V.
-     - ota2_loop at ss_cold prints ota2_tail_v 0.239 V. bias references within 0.004% of their fractions at all three corners.
+     - ota2_loop prints ota2_tail_v, 0.239 V at ss_cold. The bias references were within 0.004% of their fractions at all three corners in a run outside CI. out1 at codes 0 and 31 is not printed yet.
    * - R6
      - medium
      - A trim testbench reading only OUTR minus OUTS would see little offset, because the pre-trim spread is mostly the comparator's own offset.
@@ -51,7 +51,7 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - medium
      - The trim DAC's capacitance was missing from the feedback factor and from the stage-1 testbenches.
      - The trim DAC is in every stage-1 testbench.
-     - stage1_step and ota1_loop include trim_dac; stage1_step at ss_cold settles to 0.020 mV.
+     - stage1_step and ota1_loop include trim_dac (settling, closed_loop_gain).
    * - R9
      - medium
      - CI time was budgeted as CPU time over 8 cores, while faults rerun their rows at every corner on 2 cores each.
@@ -61,12 +61,12 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - medium
      - A residual "within one LSB of zero" has no margin against a small comparator offset, so cal_clocks went missing in some cases.
      - A calibration counts when reads at the final code and its neighbour give opposite decisions.
-     - benches/cal_check.sv makes the two reads; channel testbench counts 6 clocks at tt, ss_cold and ff_hot. The test copy with a +1 mV comparator threshold shift has not been run.
+     - benches/cal_check.sv makes the two reads; the channel testbench prints cal_clocks only when they differ (calibration_clocks). ``make threshold-shift`` runs a test copy with a +1 mV threshold shift on the comparator's INP: cal_clocks 6 at tt, ss_cold and ff_hot.
    * - R11
      - low
      - Gain against the signed column step would print about -13.4.
      - Gain is OUTR minus OUTS over COL at SHR minus COL at SHS.
-     - tests/measure.test: gain-known and gain-sign. channel testbench: 13.13 at tt.
+     - tests/measure.test: gain-known and gain-sign. The channel testbench's gain is positive (function_typical, function).
    * - R12
      - high
      - A model with one gain cannot meet the 3 mV agreement over the ramp.
@@ -76,17 +76,17 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - medium
      - COL at full scale fell to 0.16 to 0.20 V at ss_cold and 1.7 V.
      - pfet reset with VRST = 0.70 VDD; the pixel follower is an LVT device of W 2 um.
-     - operating point at ss_cold: COL 0.435 V at reset. channel testbench at ss_cold: COL 0.437 V at reset, 0.456 V at SHS of the 600 e- read.
+     - operating point at ss_cold, run outside CI: COL 0.435 V at reset. The channel testbench at ss_cold put COL at 0.456 V at SHS of the 600 e- read. The sink's Vds minus Vdsat is not printed yet.
    * - R14
      - high
      - Stage 1 released 0.1 us after RSTB rose would freeze part of the reset feedthrough on C1, so a dark read after calibration would drive out1 below the OTA's range.
      - RSTB rises at 0.50 us, 0.60 us before PHI1 falls.
-     - project row dark_out1_low holds the lowest out1 between PHI2 and SHS in a dark read after calibration to 0.39 V at every corner. Schematic: 0.426 V at tt, 0.409 V at ss_cold, 0.459 V at ff_hot.
+     - project row dark_out1_low holds the lowest out1 between PHI2 and SHS in a dark read after calibration to 0.39 V at every corner. At ss transistors with low passives it first read 0.388 V, because stage 1 rang in its reset phase; that is fixed and held by the project row ota1_reset_phase_margin (doc/failures.md).
    * - R15
      - high
      - The search drives OUTR minus OUTS to minus the comparator's offset, which the column ADC then digitises, and no row saw it.
      - Project row analog_residual holds OUTR minus OUTS after the search, without the comparator's offset, to 5 mV sigma at every corner; the comparator is sized for a small offset.
-     - trim testbench prints residual_mv for each of 20 samples per corner.
+     - trim testbench prints residual_mv for each of 20 samples per corner (analog_residual). The comparator's own offset is about 1.5 mV sigma.
    * - R16
      - high
      - A model whose transfer is a table taken from the whole-channel run would agree with the transistors by construction, and a planted gain fault would move both.
