@@ -11,6 +11,21 @@ proc read_file {path} {
     return $text
 }
 
+# text between <!-- NAME --> and <!-- end of NAME --> in a file
+proc replace_section {path name content} {
+    set text [read_file $path]
+    set opening "<!-- $name -->"
+    set start [string first $opening $text]
+    set end [string first "<!-- end of $name -->" $text]
+    if {$start < 0 || $end < $start} {
+        error "results: $path has no $name markers"
+    }
+    set text "[string range $text 0 [expr {$start + [string length $opening] - 1}]]\n$content[string range $text $end end]"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # row names in the order of the configuration, locked rows first
 set rows {}
 foreach config {signoff/channel.limits.toml signoff/channel.toml} {
@@ -53,16 +68,7 @@ foreach name $rows line $lines {
     append table "| $name | $limit | $worst | $unit | $where | $status |\n"
 }
 
-set text [read_file $readme]
-set start [string first "<!-- results -->" $text]
-set end [string first "<!-- end of results -->" $text]
-if {$start < 0 || $end < $start} {
-    error "results: $readme has no results markers"
-}
-set text "[string range $text 0 [expr {$start + 16}]]\n$table[string range $text $end end]"
-set handle [open $readme w]
-puts -nonewline $handle $text
-close $handle
+replace_section $readme results $table
 
 # figures by corner for the datasheet, from the run's values
 if {[llength $argv] > 2} {
@@ -103,14 +109,5 @@ if {[llength $argv] > 2} {
         }
         append sheet "| $name | $units($name) | [join $cells { | }] | $netlists($name) |\n"
     }
-    set text [read_file $datasheet]
-    set start [string first "<!-- figures -->" $text]
-    set end [string first "<!-- end of figures -->" $text]
-    if {$start < 0 || $end < $start} {
-        error "results: $datasheet has no figures markers"
-    }
-    set text "[string range $text 0 [expr {$start + 16}]]\n$sheet[string range $text $end end]"
-    set handle [open $datasheet w]
-    puts -nonewline $handle $text
-    close $handle
+    replace_section $datasheet figures $sheet
 }
