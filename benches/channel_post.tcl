@@ -1,15 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) channel.txt]]
-set names [dict get $table names]
 foreach {key name} {outr v(outr) outs v(outs) col v(col) fd v(fd) out1 v(xdut.out1) done v(done)
         counted v(counted) checked v(checked) calclk v(calclk) cal_start v(cal_start) code0 v(code0)
         code1 v(code1) code2 v(code2) code3 v(code3) code4 v(code4) supply i(vdd)} {
-    set index [lsearch -exact $names $name]
-    if {$index < 0} {
-        error "channel: no column $name in channel.txt"
-    }
-    set trace($key) [measure::column $table $index]
+    set trace($key) [measure::named_column $table $name]
 }
 set times [measure::column $table 0]
 set vdd $env(SIGNOFF_VDD)
@@ -28,14 +23,13 @@ set done [lindex [measure::crossings $times $trace(done) $half 1] 0]
 if {$start eq "" || $done eq ""} {
     error "channel: calibration never started or never finished"
 }
-set clocks 0
 set edges {}
 foreach edge [measure::crossings $times $trace(calclk) $half 1] {
     if {$edge > $start && $edge < $done} {
-        incr clocks
         lappend edges $edge
     }
 }
+set clocks [llength $edges]
 if {$clocks == 0} {
     error "channel: no calibration clock between CAL_START and DONE"
 }

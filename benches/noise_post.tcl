@@ -18,27 +18,26 @@ puts "chain_gain = [format %.3f $chain_gain]"
 set table [measure::read_table [file join $env(SIGNOFF_DIR) noise.txt]]
 set names [dict get $table names]
 set freqs [measure::column $table 0]
-set index [lsearch -exact $names onoise_spectrum]
-if {$index < 0} {
-    error "noise: noise.txt holds no onoise_spectrum"
-}
-set stage1 [expr {[measure::cds_noise $freqs [measure::column $table $index] $interval] / $chain_gain}]
+set spectrum [measure::named_column $table onoise_spectrum]
+set stage1 [expr {[measure::cds_noise $freqs $spectrum $interval] / $chain_gain}]
 
 # parts by block, from each device's own spectrum
-set parts {}
 set position 0
 foreach name $names {
     if {[regexp {^onoise[._]([a-z])\.x([a-z0-9]+)\.(.*\.)?([^.]+)$} $name -> kind block path last]} {
         set whole [expr {$kind eq "m" ? [string match m* $last] : ![regexp {_(1overf|thermal)$} $last]}]
         if {$whole} {
             set part [expr {[measure::cds_noise $freqs [measure::column $table $position] $interval] / $chain_gain}]
-            dict set parts $block [expr {[expr {[dict exists $parts $block] ? [dict get $parts $block] : 0.0}] + $part ** 2}]
+            if {![info exists power($block)]} {
+                set power($block) 0.0
+            }
+            set power($block) [expr {$power($block) + $part ** 2}]
         }
     }
     incr position
 }
-foreach block [lsort [dict keys $parts]] {
-    puts "noise_x${block}_uv = [format %.2f [expr {1e6 * sqrt([dict get $parts $block])}]]"
+foreach block [lsort [array names power]] {
+    puts "noise_x${block}_uv = [format %.2f [expr {1e6 * sqrt($power($block))}]]"
 }
 
 # sampled terms: stage 2's hold at phi4, then shr and shs

@@ -3,7 +3,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column sample phase_margin settle_error step_gain \
         slope_fit cds_noise trip_search lowest highest sigma mean sar_search \
-        crossings average gaussian trim_figures
+        crossings average gaussian trim_figures named_column
 }
 
 # tables written by ngspice's wrdata with wr_vecnames and wr_singlescale
@@ -49,6 +49,14 @@ proc measure::column {table index} {
         lappend values [lindex $row $index]
     }
     return $values
+}
+
+proc measure::named_column {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} {
+        error "measure: no column $name"
+    }
+    return [column $table $index]
 }
 
 # linear interpolation at t; t must lie inside the record

@@ -34,6 +34,16 @@ test table-good {a written table reads back} -body {
     list [dict get $table names] [measure::column $table 2]
 } -result {{frequency loop loop} {3 5}}
 
+test table-named {a column found by its name} -body {
+    set path [makeFile " time v(out1) v(col)\n 0 0.45 0.5\n 1 1.25 0.45\n" named.txt]
+    measure::named_column [measure::read_table $path] v(col)
+} -result {0.5 0.45}
+
+test table-named-missing {a name that is not in the header fails} -body {
+    set path [makeFile " time v(out1)\n 0 0.45\n" named.txt]
+    measure::named_column [measure::read_table $path] v(col)
+} -returnCodes error -result {measure: no column v(col)}
+
 test table-missing {a missing file fails} -body {
     measure::read_table [file join $cases no_such_file.txt]
 } -returnCodes error -match glob -result {measure: cannot read*}
