@@ -1,10 +1,11 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test channel signoff clean crossings threshold-shift short-sinks test-copy
+.PHONY: all check test channel signoff clean crossings threshold-shift short-sinks tolerance test-copy
 
-all: rtl
+all: rtl layout
 
 include mk/rtl.mk
+include mk/layout.mk
 
 test:
 	tclsh tests/all.tcl
@@ -12,7 +13,7 @@ test:
 channel: rtl
 	signoff sim signoff/channel.toml channel --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
@@ -36,17 +37,22 @@ crossings: rtl
 # test copies of the project with a patch from tests/cases, run outside CI
 # threshold-shift: a +1 mV comparator threshold, calibration must still count
 # short-sinks: 1 um column and folding sinks, their 1/f noise in the read noise
+# tolerance: reltol halved in the channel and trim testbenches, whose figures must not move
 threshold-shift:
 	$(MAKE) test-copy NAME=comparator_threshold_shift BENCH=channel CORNERS="tt ss_cold ff_hot"
 
 short-sinks:
 	$(MAKE) test-copy NAME=short_sinks BENCH=noise CORNERS=tt
 
+# half_reltol: every transient deck's tolerance halved, at the corner where the default first misled
+tolerance:
+	$(MAKE) test-copy NAME=half_reltol BENCH="stage1_step comparator trim channel" CORNERS=ff_hot
+
 test-copy: rtl
 	rm -rf build/test_copy/$(NAME) && mkdir -p build/test_copy/$(NAME)/build
 	git ls-files | tar -cf - -T - | tar -xf - -C build/test_copy/$(NAME)
 	cp -r build/rtl build/test_copy/$(NAME)/build/rtl
 	cd build/test_copy/$(NAME) && patch -p1 < tests/cases/$(NAME).patch
-	@status=0; for corner in $(CORNERS); do \
-		(cd build/test_copy/$(NAME) && signoff sim signoff/channel.toml $(BENCH) --corner $$corner) || status=1; \
-	done; exit $$status
+	@status=0; for corner in $(CORNERS); do for bench in $(BENCH); do \
+		(cd build/test_copy/$(NAME) && signoff sim signoff/channel.toml $$bench --corner $$corner) || status=1; \
+	done; done; exit $$status

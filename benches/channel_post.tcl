@@ -40,6 +40,7 @@ foreach bit {0 1 2 3 4} {
     }
 }
 puts "final_code = $code"
+puts "code_saturated = [expr {$code == 0 || $code == 31}]"
 set checked [expr {[at checked [expr {$first_read * $period}]] > $half}]
 set counted [expr {[at counted [expr {$first_read * $period}]] > $half}]
 if {$checked && $counted} {
@@ -59,6 +60,21 @@ for {set cycle [expr {int($first_clock / $period) + 1}]} {$cycle < $first_read} 
 }
 puts "fd_drift_mv = [format %.4f [expr {1e3 * $drift}]]"
 
+# held levels from the end of SHS through the latch and its reset, in the same reads
+set move 0.0
+for {set cycle [expr {int($first_clock / $period) + 1}]} {$cycle < $first_read} {incr cycle} {
+    set t0 [expr {$cycle * $period}]
+    foreach name {outr outs} {
+        set held [at $name [expr {$t0 + 3.52e-6}]]
+        foreach t $times v $trace($name) {
+            if {$t > $t0 + 3.52e-6 && $t < $t0 + 4.5e-6} {
+                set move [expr {max($move, abs($v - $held))}]
+            }
+        }
+    }
+}
+puts "held_move_mv = [format %.4f [expr {1e3 * $move}]]"
+
 # reads: zero and three levels
 set drops {}
 set outputs {}
@@ -74,6 +90,19 @@ for {set read 0} {$read < $reads} {incr read} {
 lassign [measure::slope_fit $drops $outputs] gain intercept
 puts "gain = [format %.4f $gain]"
 puts "dark_output_mv = [format %.3f [expr {1e3 * [lindex $outputs 0]}]]"
+
+# dark reads after the brightest: straight after it, as reference, with a 1 mV step of the channel's VDD
+# between SHR and SHS, and with the same step of the pixel's supply
+set dark {}
+foreach read {4 5 6 7} {
+    set t [expr {($first_read + $read) * $period + 3.55e-6}]
+    lappend dark [expr {[at outr $t] - [at outs $t]}]
+}
+lassign $dark after_bright reference channel_step pixel_step
+puts "dark_after_bright_mv = [format %.4f [expr {1e3 * ($after_bright - $reference)}]]"
+puts "supply_step_output_uv = [format %.2f [expr {1e6 * ($channel_step - $reference)}]]"
+puts "supply_step_gate_uv = [format %.3f [expr {1e6 * abs($channel_step - $reference) / $gain}]]"
+puts "pixel_supply_step_gate_uv = [format %.3f [expr {1e6 * abs($pixel_step - $reference) / $gain}]]"
 
 # out1 in the dark read, from phi2 to the end of shs
 set t0 [expr {$first_read * $period}]

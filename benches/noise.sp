@@ -2,7 +2,7 @@ tetra-readout read noise: first stage amplifying, driven at the follower gate
 
 * the pixel's own reset device is tied off by VFD, so the photodiode's reset
 * kT/C stays out. Fixture resistors set the dc levels of the floating nodes
-* X1, X2 and REF1 and are kept silent with noisy=0.
+* X1, X2, REF1 and REF2 and are kept silent with noisy=0.
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -20,11 +20,11 @@ XSINK COL IB_COL PHI1 VDD VSS column_source
 XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
 XA1 REF1 X1 OUT1 IB_OTA1 VDD VSS ota_fc
 XTRIM X1 CODE0 CODE1 CODE2 CODE3 CODE4 TRIM VTL VTH VDD VSS trim_dac
-XS2 OUT1 X2 OUT2 VRST2 PHI4 PHI4B VDD VSS stage2
-XA2 VCM2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
+XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI4 PHI4B VDD VSS stage2
+XA2 REF2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
 XBUF OUT2 BUF IB_BUF VDD VSS buffer
 XSH BUF OUTR OUTS SHR SHS VDD VSS sample_hold
-XCMP OUTR OUTS LATCH CMP IB_CMP VDD VSS comparator
+XCMP OUTR OUTS AZ LATCH CMP IB_CMP VDD VSS comparator
 Cw_out1 OUT1 VSS 15f
 Cw_out2 OUT2 VSS 10f
 Cw_buf BUF VSS 10f
@@ -33,6 +33,7 @@ Cw_buf BUF VSS 10f
 RX1 X1 OUT1 1e12 noisy=0
 RX2 X2 OUT2 1e12 noisy=0
 RREF REF1 VREF1 1e12 noisy=0
+RREF2 REF2 VCM2 1e12 noisy=0
 * the sink's gate is held through the read; this stands in for the sample taken in phi1
 RHOLD xsink.gate IB_COL 1e9 noisy=0
 
@@ -47,6 +48,7 @@ VSHR SHR 0 0
 VSHS SHS 0 0
 VTRIM TRIM 0 0
 VLATCH LATCH 0 0
+VAZ AZ 0 {vdd}
 VC0 CODE0 0 0
 VC1 CODE1 0 0
 VC2 CODE2 0 0

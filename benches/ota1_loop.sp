@@ -21,9 +21,11 @@ VCODE_HIGH CODE_HIGH VSS {vdd}
 VTRIM TRIM VSS 0
 
 * stage 1, loop broken at the OTA's inverting input
+* a voltage and then a current are injected there, so the loop gain keeps the input pair's gate on X1
 XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
 XA1 REF1 INM OUT1 IBN VDD VSS ota_fc
-VINJECT INM X1 DC 0 AC 1
+VINJECT INM X1 DC 0 AC {vac}
+IINJECT 0 INM DC 0 AC {iac}
 XTRIM X1 VSS VSS VSS VSS CODE_HIGH TRIM VTL VTH VDD VSS trim_dac
 
 * dc fixtures for the floating nodes of the amplify phase
@@ -31,12 +33,17 @@ XTRIM X1 VSS VSS VSS VSS CODE_HIGH TRIM VTL VTH VDD VSS trim_dac
 RDC_X1 OUT1 X1 1g
 RDC_REF1 VREF1 REF1 1g
 
-* stage 2 input as load
-* C3's far plate sits on stage 2's virtual ground, which ota_5t holds up to its 70 MHz crossover; an ideal source stands in for it
-VX2 X2 VSS {0.58*vdd}
-XC3 OUT1 X2 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; C3, about 200 fF
+* stage 2 as load, holding in the amplify phase and in reset with phi1
+XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI1 PHI2 VDD VSS stage2
+XA2 REF2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
+RDC_REF2 VCM2 REF2 1g
+RDC_X2 OUT2 X2_LEVEL 100meg
+VDC_X2 X2_LEVEL X2 {0.17*vdd}
 CW_OUT1 OUT1 VSS 15f ; wire from stage 1 to C3, estimated
+CW_OUT2 OUT2 VSS 10f ; estimated
 .ends
+
+.param vac=1 iac=0
 
 VDD VDD 0 {vdd}
 
@@ -54,13 +61,24 @@ VPHI2_RESET PHI2_RESET_SOURCE 0 0
 RPHI2_RESET PHI2_RESET_SOURCE PHI2_RESET 1k
 XRESET PHI1_RESET PHI2_RESET VDD 0 stage1_loop
 
+* middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), Tv from the voltage run, Ti = ir / (1 - ir) from the current run
 .control
 set wr_singlescale
 set wr_vecnames
 ac dec 20 100 1g
-let loop = -v(xamp.x1)/v(xamp.inm)
+let tv_amp = -v(xamp.x1)/v(xamp.inm)
+let tv_reset = -v(xreset.x1)/v(xreset.inm)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 100 1g
+let ir = i(v.xamp.vinject)
+let ti = ir/(1 - ir)
+let loop = (ac1.tv_amp*ti - 1)/(ac1.tv_amp + ti + 2)
 wrdata loop.txt loop
-let loop = -v(xreset.x1)/v(xreset.inm)
+let ir = i(v.xreset.vinject)
+let ti = ir/(1 - ir)
+let loop = (ac1.tv_reset*ti - 1)/(ac1.tv_reset + ti + 2)
 wrdata loop_reset.txt loop
 .endc
 .end

@@ -15,9 +15,12 @@ ROUT1 OUT1_SOURCE OUT1 250k
 COUT1 OUT1 VSS 100f
 
 * stage 2 with the loop broken at the ota's inverting input
-XS2 OUT1 X2 OUT2 VRST2 PHI4 PHI4B VDD VSS stage2
-VINJ INM X2 dc 0 ac 1
-XA2 VCM2 INM OUT2 IB_OTA2 VDD VSS ota_5t
+* a voltage and then a current are injected there, so the loop gain keeps the input pair's gate on X2
+XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI4 PHI4B VDD VSS stage2
+VINJ INM X2 dc 0 ac {vac}
+IINJ 0 INM dc 0 ac {iac}
+XA2 REF2 INM OUT2 IB_OTA2 VDD VSS ota_5t
+RDC_REF2 VCM2 REF2 1g
 
 * dc path for the floating x2 in hold
 * it holds x2 at out2 less (VRST2 - VCM2), so out2 sits at VRST2 as after the precharge; 100 MOhm
@@ -37,6 +40,8 @@ Cw_buf BUF VSS 10f
 Cw_outr OUTR VSS 8f
 Cw_outs OUTS VSS 8f
 .ends
+
+.param vac=1 iac=0
 
 VDD VDD 0 {vdd}
 
@@ -69,12 +74,23 @@ echo "ota2_tail_v = $&tail_hold"
 echo "out2_hold_v = $&out2_hold"
 echo "out2_reset_v = $&out2_reset"
 
+* middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), Tv from the voltage run, Ti = ir / (1 - ir) from the current run
+ac dec 40 100k 10G
+let tv_hold = -v(xhold.x2) / v(xhold.inm)
+let tv_reset = -v(xreset.x2) / v(xreset.inm)
+alterparam vac=0
+alterparam iac=1
+reset
 ac dec 40 100k 10G
 set wr_singlescale
 set wr_vecnames
-let loop = -v(xhold.x2) / v(xhold.inm)
+let ir = i(v.xhold.vinj)
+let ti = ir / (1 - ir)
+let loop = (ac1.tv_hold * ti - 1) / (ac1.tv_hold + ti + 2)
 wrdata loop_hold.txt loop
-let loop = -v(xreset.x2) / v(xreset.inm)
+let ir = i(v.xreset.vinj)
+let ti = ir / (1 - ir)
+let loop = (ac1.tv_reset * ti - 1) / (ac1.tv_reset + ti + 2)
 wrdata loop_reset.txt loop
 .endc
 .end

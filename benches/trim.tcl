@@ -10,23 +10,10 @@ set vdd $env(SIGNOFF_VDD)
 set seed [expr {$env(SIGNOFF_SEED) eq "" ? 0 : $env(SIGNOFF_SEED)}]
 expr {srand($seed)}
 
-# staircase on the comparator inputs: one level a latch period
-set low_level -12e-3
-set level_step 0.4e-3
-set levels 61
-set latch_period 200e-9
-set latch_delay 50e-9
-set stairs_p {}
-set stairs_n {}
-for {set i 0} {$i < $levels} {incr i} {
-    set level [expr {$low_level + $i * $level_step}]
-    set t0 [expr {$i * $latch_period}]
-    foreach t [list [expr {$t0 + 1e-9}] [expr {$t0 + $latch_period}]] {
-        lappend stairs_p $t [expr {0.5 * $level}]
-        lappend stairs_n $t [expr {-0.5 * $level}]
-    }
-}
-set trip_time [expr {$levels * $latch_period}]
+# trip search: bisection on the forced input difference, one auto-zero and one latch a trial
+set search_low -1e-3
+set search_high 1e-3
+set resolution 10e-6
 
 set deck [file join $folder trim.sp]
 set handle [open $deck w]
@@ -35,7 +22,10 @@ puts $handle "tetra-readout trim: two calibration reads and the comparator's tri
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root cells channel.sp]
 
-.param c0=1 c1=1 c2=1 c3=1 c4=0 run=1 rforce=1e12 latch_delay=3.6u latch_period=5u
+* at reltol=1e-4 the sample-and-holds' release steps scatter by about 0.1 mV from run to run
+.options reltol=1e-5
+
+.param c0=1 c1=1 c2=1 c3=1 c4=0 run=1 rforce=1e12 level=0 shift=0
 .param vcm=\{0.75*vdd-0.25\}
 
 VDD VDD 0 \{vdd\}
@@ -50,7 +40,7 @@ CCOL COL 0 1p
 VRSTB RSTB 0 0
 VSEL SEL 0 \{vdd\}
 
-XDUT COL VRST IBIAS PHI1 PHI2 PHI4 PHI4B SHR SHS TRIM LATCH CODE0 CODE1 CODE2 CODE3 CODE4 CMP OUTR OUTS VDD VSS channel
+XDUT COL VRST IBIAS PHI1 PHI2 PHI4 PHI4B SHR SHS TRIM AZ LATCH CODE0 CODE1 CODE2 CODE3 CODE4 CMP OUTR OUTS VDD VSS channel
 
 * code lines
 VC0 C0_S 0 \{c0*vdd\}
@@ -70,9 +60,11 @@ VPHI2 PHI2_S 0 PULSE(0 \{vdd*run\} 1.12u 2n 2n 3.858u 5u)
 VPHI4 PHI4_S 0 PULSE(\{vdd*run\} 0 1.498u 2n 2n 3.498u 5u)
 VPHI4B PHI4B_S 0 PULSE(0 \{vdd*run\} 1.52u 2n 2n 3.458u 5u)
 VSHR SHR_S 0 PULSE(0 \{vdd*run\} 1.6u 2n 2n 0.398u 5u)
-VSHS SHS_S 0 PULSE(0 \{vdd*run\} 2.9u 2n 2n 0.598u 5u)
+VSHS SHS_S 0 PWL(0 0 1.6u 0 1.602u \{vdd*run\} 2u \{vdd*run\} 2.002u 0 2.9u 0 2.902u \{vdd*run\} 3.5u \{vdd*run\} 3.502u 0)
 VTRIM TRIM_S 0 PULSE(0 \{vdd*run\} 2.1u 2n 2n 2.858u 5u)
-VLATCH LATCH_S 0 PULSE(0 \{vdd\} \{latch_delay\} 2n 2n \{latch_period/2\} \{latch_period\})
+* the comparator auto-zeroes while both held levels track, as in calibration, and latches only in the trip search
+VAZ AZ_S 0 PWL(0 \{vdd\} \{1.98u - shift\} \{vdd\} \{1.982u - shift\} 0)
+VLATCH LATCH_S 0 PWL(0 0 \{3.6u - shift\} 0 \{3.602u - shift\} \{vdd*(1-run)\})
 RPHI1 PHI1_S PHI1 1k
 RPHI2 PHI2_S PHI2 1k
 RPHI4 PHI4_S PHI4 1k
@@ -81,13 +73,18 @@ RSHR SHR_S SHR 1k
 RSHS SHS_S SHS 1k
 RTRIM TRIM_S TRIM 1k
 RLATCH LATCH_S LATCH 1k
+RAZ AZ_S AZ 1k
 
 * forcing the held levels for the trip search, open in the reads
+* both start at one level through the auto-zero, then part by the trial level
 VCM FCM 0 \{vcm\}
-VFP FP FCM PWL($stairs_p)
-VFN FN FCM PWL($stairs_n)
+VFP FP FCM PWL(0 0 \{2.1u - shift\} 0 \{2.102u - shift\} \{level/2\})
+VFN FN FCM PWL(0 0 \{2.1u - shift\} 0 \{2.102u - shift\} \{-level/2\})
 RFP FP OUTR \{rforce\}
 RFN FN OUTS \{rforce\}
+
+* the comparator's output hold stage can rest at its midpoint in the operating point, so it starts low
+.ic v(xdut.xcmp.q)=0 v(xdut.xcmp.q_n)=\{vdd\}
 
 .control
 set wr_singlescale
@@ -103,13 +100,50 @@ alterparam c4=1
 reset
 tran 2n 3.56u
 wrdata read16.txt v(outr) v(outs)
+* the search starts 1.5 us into the read cycle, with the auto-zero already under way
 alterparam run=0
 alterparam rforce=100
-alterparam latch_delay=[format %g $latch_delay]
-alterparam latch_period=[format %g $latch_period]
-reset
-tran 1n [format %g $trip_time]
-wrdata trip.txt v(cmp) v(outr) v(outs)
+alterparam shift=1.5u
+* the search's own vectors live in the const plot, which every later run can see
+setplot const
+echo \"level difference output\" > trials.txt
+let low = [format %g $search_low]
+let high = [format %g $search_high]
+let trial = 0
+let done = 0
+while done = 0
+  if trial = 0
+    let level = low
+  else
+    if trial = 1
+      let level = high
+    else
+      let level = (low + high) / 2
+    end
+  end
+  alterparam level = $&level
+  reset
+  tran 1n 2.4u 0 1n
+  let inputs = v(outr) - v(outs)
+  meas tran stored find inputs at=0.49u
+  meas tran held find inputs at=2.09u
+  meas tran output find v(cmp) at=2.3u
+  let difference = held - stored
+  echo \"$&level $&difference $&output\" >> trials.txt
+  if trial > 1
+    if output > [format %g [expr {0.5 * $vdd}]]
+      let high = level
+    else
+      let low = level
+    end
+  end
+  let trial = trial + 1
+  if trial > 1
+    if high - low < [format %g $resolution]
+      let done = 1
+    end
+  end
+end
 .endc
 .end
 "
@@ -132,29 +166,21 @@ proc level_at {path t} {
 set low [level_at [file join $folder read15.txt] 3.55e-6]
 set high [level_at [file join $folder read16.txt] 3.55e-6]
 
-# trip point: cmp just before each next latch edge
-set table [measure::read_table [file join $folder trip.txt]]
-set times [measure::column $table 0]
-set cmp [measure::column $table 1]
+# trip point from the search's trials, on the difference that the comparator holds
+set table [measure::read_table [file join $folder trials.txt]]
 set decisions {}
-for {set i 0} {$i < $levels} {incr i} {
-    set t [expr {($i + 1) * $latch_period + $latch_delay - 10e-9}]
-    if {$t > [lindex $times end]} {
-        set t [lindex $times end]
-    }
-    lappend decisions [expr {[measure::sample $times $cmp $t] > $vdd / 2 ? 1 : 0}]
+foreach output [measure::column $table 2] {
+    lappend decisions [expr {$output > 0.5 * $vdd ? 1 : 0}]
 }
-proc decide {level} {
-    set index [expr {int(round(($level - $::low_level) / $::level_step))}]
-    set index [expr {max(0, min($::levels - 1, $index))}]
-    lindex $::decisions $index
+lassign [measure::trip_from_trials [measure::column $table 1] $decisions] trip gap
+if {$gap > 20e-6} {
+    error "trim: the trip search stopped at a gap of [format %.1f [expr {1e6 * $gap}]] uV"
 }
-set high_level [expr {$low_level + ($levels - 1) * $level_step}]
-set trip [measure::trip_search decide $low_level $high_level $level_step]
 
 set figures [measure::trim_figures $low $high $trip [list measure::gaussian $decision_noise]]
 foreach {name key} {offset_before_mv offset_before offset_after_mv offset_after residual_mv residual
         half_range_mv half_range step_mv step comparator_offset_mv comparator_offset} {
     puts "$name = [format %.4f [expr {1e3 * [dict get $figures $key]}]]"
 }
+puts "column_offset_before_mv = [format %.4f [expr {1e3 * 0.5 * ($low + $high)}]]"
 puts "code = [dict get $figures code]"

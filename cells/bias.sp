@@ -34,17 +34,26 @@ XPC5 IB_CMP pcas source_cmp VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 * VRST2 and VREF1 each get a string of their own, so the plate precharge and the sample switch kick neither VRST nor the trim taps
 * lengths include the 0.72 kohm contact head of each segment, so the taps land on their fractions
 
-* vrst vcm2 vtl vth
-XR1 VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=134.72 ; 135 kohm, 4 uA in the 450 kohm string
-XR2A VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; 22.5 kohm unit, eight in parallel give the VDD/160 trim step
-XR2B VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
-XR2C VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
-XR2D VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
-XR2E VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
-XR2F VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
-XR2G VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
-XR2H VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=21.65 ; unit
-XR3 VCM2 VTH VSS sky130_fd_pr__res_high_po_0p35 l=122.85 ; 123.2 kohm, to 0.58 VDD
+* vrst vcm2 vth vtl
+* the trim taps sit at the bottom of the string, so the plates that rest on them move by a few hundred ppm of any VDD step
+XR1A VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; 5.625 kohm unit, eight in parallel give VDD/640
+XR1B VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR1C VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR1D VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR1E VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR1F VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR1G VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR1H VTL VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR2A VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit, eight more give the VDD/640 trim step
+XR2B VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR2C VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR2D VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR2E VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR2F VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR2G VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR2H VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
+XR3A vth_upper VTH VSS sky130_fd_pr__res_high_po_0p35 l=134.72 ; 135 kohm
+XR3B VCM2 vth_upper VSS sky130_fd_pr__res_high_po_0p35 l=124.24 ; 124.6 kohm, to 0.58 VDD
 XR4 VRST VCM2 VSS sky130_fd_pr__res_high_po_0p35 l=53.31 ; 54 kohm, to 0.70 VDD
 XR5 VDD VRST VSS sky130_fd_pr__res_high_po_0p35 l=134.72 ; 135 kohm
 
@@ -63,7 +72,7 @@ XT4 VDD VRST2 VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
 * decoupling
 XCRST VRST VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; 4 pF, halves the noise that FD takes from VRST during calibration
 XCCM2 VCM2 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, drives a gate only
-XCTL VTL VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; 4 pF, more would stretch power-up settling past 15 us at ss_cold
+XCTL VTL VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; 4 pF, holds the tap while the plates switch
 XCTH VTH VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; 4 pF, matched to XCTL
 * keep the sampled references small because the kick each cycle must die out through the tap before the read
 XCREF1 VREF1 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 ; 0.5 pF, 80 ns with the 169 kohm tap

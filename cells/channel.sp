@@ -1,4 +1,4 @@
-.subckt channel COL VRST IBIAS PHI1 PHI2 PHI4 PHI4B SHR SHS TRIM LATCH CODE0 CODE1 CODE2 CODE3 CODE4 CMP OUTR OUTS VDD VSS
+.subckt channel COL VRST IBIAS PHI1 PHI2 PHI4 PHI4B SHR SHS TRIM AZ LATCH CODE0 CODE1 CODE2 CODE3 CODE4 CMP OUTR OUTS VDD VSS
 
 * bias and references
 XBIAS IBIAS IB_COL IB_OTA1 IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
@@ -12,15 +12,15 @@ XA1 REF1 X1 OUT1 IB_OTA1 VDD VSS ota_fc
 XTRIM X1 CODE0 CODE1 CODE2 CODE3 CODE4 TRIM VTL VTH VDD VSS trim_dac
 
 * second stage, unity gain
-XS2 OUT1 X2 OUT2 VRST2 PHI4 PHI4B VDD VSS stage2
-XA2 VCM2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
+XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI4 PHI4B VDD VSS stage2
+XA2 REF2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
 
 * buffer and sample-and-holds
 XBUF OUT2 BUF IB_BUF VDD VSS buffer
 XSH BUF OUTR OUTS SHR SHS VDD VSS sample_hold
 
 * comparator
-XCMP OUTR OUTS LATCH CMP IB_CMP VDD VSS comparator
+XCMP OUTR OUTS AZ LATCH CMP IB_CMP VDD VSS comparator
 
 * wire estimates between blocks
 Cw_out1 OUT1 VSS 15f ; out1 runs from the first stage to C3

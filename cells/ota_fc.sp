@@ -21,8 +21,8 @@ XNST NSTACK NCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.3 ad=0.145 as=0.145 p
 
 * tail and input pair
 XTAIL TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=2 nf=14 ad=4.06 as=4.64 pd=18.06 ps=20.64 ; fourteen fingers of the reference, 25 uA so the pair carries most of the current
-XINP FOLDA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 ; wide for gm in weak inversion, L 1 um keeps its gate capacitance off X1, lvt for headroom at 0.425 V
-XINM FOLDB INM TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 ; matches the INP device
+XINP FOLDA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 ; wide for gm in weak inversion, L 1 um keeps its gate capacitance off X1, lvt for headroom at 0.425 V
+XINM FOLDB INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 ; matches the INP device
 
 * folding sinks
 XSINKA FOLDA IBN SINKA VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=16 ad=18.56 as=20.88 pd=68.64 ps=77.22 ; 16.5 uA, L 4 um for 1/f, wide for a low vdsat above the degeneration

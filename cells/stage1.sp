@@ -52,8 +52,4 @@ XPHI2INV_N PHI2_BAR PHI2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218
 XPHI2INV_P PHI2_BAR PHI2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet about twice the nfet for equal edges
 XPHI2GATE_N PHI2_GATE PHI2_BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives one minimum gate
 XPHI2GATE_P PHI2_GATE PHI2_BAR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet about twice the nfet for equal edges
-
-* wire estimates
-Cw_x1 X1 VSS 10f ; summing node routing across the capacitor array, estimated
-Cw_out1 OUT1 VSS 10f ; estimated
 .ends

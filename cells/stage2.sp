@@ -1,4 +1,4 @@
-.subckt stage2 OUT1 X2 OUT2 VRST2 PHI4 PHI4B VDD VSS
+.subckt stage2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI4 PHI4B VDD VSS
 
 * reset drive
 XI1N PHI4_N PHI4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter, two switch gates
@@ -23,6 +23,13 @@ XSPP PLATE PHI4_N VRST2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.
 * c4 to out2 in hold
 XSHN PLATE PHI4B_P OUT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lvt, same as s4
 XSHP PLATE PHI4B_N OUT2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, same as s4
+
+* reference sample and hold
+* ota_5t's reference is held from the end of phi4, so a supply step between SHR and SHS cannot move the ratiometric VCM2 under X2
+* its sampled noise and injection are constant through the read and cancel with stage 2's own offset
+XSVN VCM2 PHI4_P REF2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lvt, same as s4
+XSVP VCM2 PHI4_N REF2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, same as s4
+XCREF2 REF2 VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 ; about 0.3 pF, large against the input device's gate to drain capacitance
 
 * coupling and feedback capacitors
 XC3 X2 OUT1 sky130_fd_pr__cap_mim_m3_1 W=9.7 L=9.7 ; 200 fF, bottom plate on out1

@@ -1,7 +1,7 @@
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
-LAYOUT_CELLS := ota_fc stage1
+LAYOUT_CELLS := ota_fc stage1 trim_dac
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 

@@ -2,8 +2,8 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_table column sample phase_margin settle_error step_gain \
-        slope_fit cds_noise trip_search lowest highest sigma mean sar_search \
-        crossings average gaussian trim_figures named_column
+        slope_fit cds_noise lowest highest sigma mean sar_search \
+        crossings average gaussian trim_figures named_column trip_from_trials largest_change
 }
 
 # tables written by ngspice's wrdata with wr_vecnames and wr_singlescale
@@ -212,28 +212,6 @@ proc measure::cds_noise {freqs densities interval} {
     return [expr {sqrt($total)}]
 }
 
-# threshold of a rising decision: decide is a command prefix that takes a
-# level and returns 1 above the trip point and 0 below it
-proc measure::trip_search {decide low high resolution} {
-    if {$high <= $low || $resolution <= 0} {
-        error "measure: trip_search needs low < high and a positive resolution"
-    }
-    set at_low [{*}$decide $low]
-    set at_high [{*}$decide $high]
-    if {$at_low != 0 || $at_high != 1} {
-        error "measure: no rising trip point between $low and $high (decisions $at_low and $at_high)"
-    }
-    while {$high - $low > $resolution} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[{*}$decide $middle]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
-}
-
 proc measure::lowest {values} {
     if {[llength $values] == 0} {
         error "measure: lowest of nothing"
@@ -358,4 +336,52 @@ proc measure::trim_figures {low high trip noise} {
     return [dict create step $step half_range [expr {15.5 * $step}] \
         comparator_offset $comparator offset_before $before code $code \
         offset_after $after residual [expr {$after - $comparator}]]
+}
+
+# trip point of a rising decision from a search's trials: the middle of
+# the gap between the highest level decided low and the lowest decided
+# high. Returns the trip and the width of that gap.
+proc measure::trip_from_trials {levels decisions} {
+    set count [llength $levels]
+    if {$count < 2 || $count != [llength $decisions]} {
+        error "measure: trip_from_trials needs equal lists of two trials or more"
+    }
+    set below {}
+    set above {}
+    foreach level $levels decision $decisions {
+        if {![string is double -strict $level]} {
+            error "measure: trial level is no number: $level"
+        }
+        if {$decision eq "1"} {
+            lappend above $level
+        } elseif {$decision eq "0"} {
+            lappend below $level
+        } else {
+            error "measure: trial decision is neither 0 nor 1: $decision"
+        }
+    }
+    if {[llength $below] == 0 || [llength $above] == 0} {
+        error "measure: the trials do not bracket a trip point"
+    }
+    set high_low [highest $below]
+    set low_high [lowest $above]
+    if {$high_low >= $low_high} {
+        error "measure: decisions are not monotonic ($high_low decided low, $low_high decided high)"
+    }
+    return [list [expr {0.5 * ($high_low + $low_high)}] [expr {$low_high - $high_low}]]
+}
+
+# largest change of values from their value at t0, over t0 to t1
+proc measure::largest_change {times values t0 t1} {
+    if {$t1 <= $t0} {
+        error "measure: largest_change needs t0 < t1"
+    }
+    set start [sample $times $values $t0]
+    set largest [expr {abs([sample $times $values $t1] - $start)}]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1} {
+            set largest [expr {max($largest, abs($v - $start))}]
+        }
+    }
+    return $largest
 }

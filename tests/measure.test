@@ -200,30 +200,6 @@ test cds-falling {falling frequencies fail} -body {
     measure::cds_noise {2 1} {1e-7 1e-7} 1.5e-6
 } -returnCodes error -match glob -result {*must rise*}
 
-# trip point
-proc comparator {threshold level} {
-    expr {$level > $threshold ? 1 : 0}
-}
-proc inverted_comparator {threshold level} {
-    expr {$level > $threshold ? 0 : 1}
-}
-
-test trip-positive {finds a +3 mV trip point} -body {
-    near [measure::trip_search {comparator 3e-3} -0.03 0.03 1e-5] 3e-3 1e-5
-} -result 1
-
-test trip-negative {finds a -5 mV trip point} -body {
-    near [measure::trip_search {comparator -5e-3} -0.03 0.03 1e-5] -5e-3 1e-5
-} -result 1
-
-test trip-inverted {an inverted decision fails} -body {
-    measure::trip_search {inverted_comparator 3e-3} -0.03 0.03 1e-5
-} -returnCodes error -match glob -result {*no rising trip point*}
-
-test trip-outside {a trip point outside the range fails} -body {
-    measure::trip_search {comparator 0.05} -0.03 0.03 1e-5
-} -returnCodes error -match glob -result {*no rising trip point*}
-
 # worst of several
 test lowest-both-orders {the lower of two margins in either order} -body {
     list [measure::lowest {72.5 61.0}] [measure::lowest {61.0 72.5}]

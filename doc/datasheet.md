@@ -22,8 +22,8 @@ Every figure below comes from the transistor-level schematic, with junction area
 | VREF1, 0.25 VDD | 0.425 | 0.450 | 0.475 |
 | VCM2, 0.58 VDD | 0.986 | 1.044 | 1.102 |
 | VRST2, 0.75 VDD | 1.275 | 1.350 | 1.425 |
-| VTL, 0.30 VDD | 0.510 | 0.540 | 0.570 |
-| VTH minus VTL, VDD/160 (mV) | 10.6 | 11.3 | 11.9 |
+| VTL, VDD/640 (mV) | 2.66 | 2.81 | 2.97 |
+| VTH minus VTL, VDD/640 (mV) | 2.66 | 2.81 | 2.97 |
 
 ## Figures by corner
 
