@@ -53,6 +53,7 @@ test-copy: rtl
 	git ls-files | tar -cf - -T - | tar -xf - -C build/test_copy/$(NAME)
 	cp -r build/rtl build/test_copy/$(NAME)/build/rtl
 	cd build/test_copy/$(NAME) && patch -p1 < tests/cases/$(NAME).patch
+	$(MAKE) -C build/test_copy/$(NAME) layout
 	@status=0; for corner in $(CORNERS); do for bench in $(BENCH); do \
 		(cd build/test_copy/$(NAME) && signoff sim signoff/channel.toml $$bench --corner $$corner) || status=1; \
 	done; done; exit $$status

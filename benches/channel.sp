@@ -3,7 +3,7 @@ tetra-readout channel: power-up, calibration, check and four reads
 .include $ROOT/cells/channel.sp
 .include $ROOT/benches/cal_logic.sp
 
-.options reltol=1e-4
+.options reltol=1e-5
 
 .param period=5u
 .param qe=1.602e-19

@@ -2,7 +2,7 @@
 
 tetra-readout is a self-calibrating column readout channel for low-light image sensors on SKY130. It reads a 3T pixel through a noise-cancelling chain of a first stage with a capacitive gain of 16 and a unity-gain second stage, and holds the reset and signal levels on two sample-and-hold capacitors for the column ADC. A 5-bit capacitor trim DAC at the first stage's summing node, set at power-up by a successive-approximation search, nulls each column's offset.
 
-Every figure below comes from the transistor-level schematic, with junction areas and estimated wire loads, in ngspice. Nothing is drawn or extracted yet, and the real-number model does not exist yet. Noise figures are estimates from .noise with correlated double sampling over 1.5 us and the sampled kT/C terms added, because ngspice has no periodic noise analysis.
+Every figure below comes from transistor-level simulation in ngspice. The first stage (stage1 with its C1 and C2 array, ota_fc and trim_dac) is drawn in Magic and simulated from its extracted layout (capacitance only); every other block is simulated from its schematic, with junction areas and estimated wire loads. The "netlist" column of the table says "schematic" wherever a testbench still holds a schematic block. The real-number model does not exist yet. Noise figures are estimates from .noise with correlated double sampling over 1.5 us and the sampled kT/C terms added, because ngspice has no periodic noise analysis.
 
 ## Operating conditions
 
@@ -77,9 +77,22 @@ The noise testbench drives the follower gate directly, so the photodiode's reset
 
 ## Calibration
 
-The search uses six calibration clocks. A calibration counts only when a read at the final code and a read at its neighbour code give opposite decisions. The trim testbench finds each mismatch sample's comparator trip point, takes the output at codes 15 and 16, and runs the search on those figures with seeded decision noise of 1.5 mV rms, which is the chain's noise budget at the output. The half range is 15.5 code steps and assumes a linear DAC.
+The search uses six calibration clocks. A calibration counts only when a read at the final code and a read at its neighbour code give opposite decisions. The trim step is VDD/640 on each unit, an output step of 0.40 to 0.47 mV, and the half range is 15.5 steps, 6.2 to 7.2 mV.
+
+The comparator stores its own offset. During AZ (1.60 to 1.98 us of a calibration read) SHR and SHS both track the buffer output, so the followers, both preamplifier stages and the latch see one level, and each stage's offset is stored on its output capacitors. Afterwards the comparator sees the later change of OUTR minus OUTS, which is what the column ADC digitises. Outside calibration AZ is held high and LATCH low. With AZ high, a 0.8 V step on OUTS moves the held OUTR by up to 0.8 mV for about 2 ns through the comparator's first-stage tail, and it settles back to within 2 uV (comparator testbench variant, schematic, tt and ff_hot). The transient happens while SHS tracks, so the levels that the column ADC reads after 3.50 us are not affected.
+
+The trim testbench takes the output at codes 15 and 16 of each mismatch sample, finds the comparator's trip point by a bisection with the comparator auto-zeroed and latched as in calibration, to 10 uV, and runs the search on those figures with seeded decision noise of 1.5 mV rms, the chain's noise budget at the output. Each step of the search takes one read, so the residual after calibration is set by that decision noise, not by the column's own spread. Below the comparator's floor the calibration cannot improve on the column's own spread; the spread of the column before the search and the residual after it are given side by side below.
+
+<!-- calibration -->
+<!-- end of calibration -->
 
 In a normal read the pixel's FD floats from 0.50 us. In the whole-channel testbench at tt, FD rises by about 0.3 mV between SHR and SHS of the dark read, which gives about -3 mV of dark output after calibration; calibration runs with RSTB held low and does not see it. Leakage into the floating FD is the likely cause, but it has not been isolated. The figure is systematic and is removed with the dark level.
+
+## Supply rejection
+
+A 1 mV step of the channel's VDD between SHR and SHS of a dark read moves OUTR minus OUTS by an amount that the channel testbench refers to the follower gate by the channel gain (project row supply_step, 10 uV at most). ota_fc's input pair sits in its own well tied to its tail, the trim plates rest on taps at VDD/640 and VDD/320, and ota_5t's reference VCM2 is sampled at the end of PHI4 and held through the read, so no reference that the first two stages hold between SHR and SHS follows the supply.
+
+The pixel array's supply is not part of the channel. FD takes about 0.3 of a step of the pixel's supply, through the follower's drain and the reset pfet's well, and the channel testbench prints pixel_supply_step_gate_uv for a 1 mV step between SHR and SHS. The pixel supply must therefore be held quiet between SHR and SHS to a small part of the read noise.
 
 ## Supply current
 

@@ -45,3 +45,35 @@ With simulator steps of 0.5 to 1 ns, the cross-coupled latch landed in its other
 ## Stage 1 ringing in its reset phase
 
 The first run of the whole channel at ss transistors with low resistors and capacitors (1.7 V, -20 C) put out1 at 0.388 V in a dark read after calibration, below the 0.39 V limit of the project row dark_out1_low. The RSTB edge at 0.50 us steps COL by about 45 mV, and during PHI1 ota_fc runs at unity feedback through S1. X1 was still ringing 1.2 mV away from REF1 when PHI1 fell at 1.10 us, and stage 1 then amplified that by about 20. An AC loop in the reset phase gave 13 to 17 degrees of phase margin, because the unity-feedback crossover near 10 MHz sat on the OTA's second pole; the amplify phase, at a feedback factor of about 1/20, had 87 degrees. A 4 pF MIM capacitor behind about 8 kOhm of poly is now switched onto out1 during PHI1 only, which gives 64 to 68 degrees in the reset phase and leaves the amplify phase alone. ota1_loop now also measures the reset phase, held by the project row ota1_reset_phase_margin, and out1 in that dark read is 0.408 V.
+
+## Calibration writing the comparator's offset into the column
+
+In the CI run of the first channel (schematic, 20 samples at each corner), OUTR minus OUTS at mid code had a spread of 0.06 to 0.10 mV sigma, while after the search it had 1.8 to 2.0 mV sigma. The search nulls the comparator's decision, and the comparator's own offset was 1.35 to 1.44 mV sigma, so calibration wrote that offset into a column that was nearly free of one. The comparator now stores its own offset on the output capacitors of two preamplifier stages during AZ, while SHR and SHS both track the same buffer output, so the followers, both stages and the latch are all inside the storage. Its offset over 20 samples is 0.033 to 0.071 mV sigma (comparator testbench, schematic, tt, ss_cold and ff_hot).
+
+## Comparator storage, first cuts
+
+The first storing comparator kept its latch tail on IBN. As LATCH rose the tail device went into triode, and its gate charge kicked IBN by 23 mV, which moved both held inputs by 2.3 mV for about 100 ns through the follower sinks. The latch tail and its delay sink now take their gate from a diode of their own behind a pfet mirror. The latch then pulled its inputs down by about 0.3 V as it fired, and that step came back through both stages to the followers and moved a held input by 83 to 207 uV at ff_hot. Loads on the second stage cut this to 35 uV but slowed it so much that every ff_hot trip shifted by -55 uV. A cascode on the first pair, with its gate at the storage reset level, gives 9 uV at the latch with full settling. Separate tails for the two first-stage devices made the offset -1 to -4 mV, because the sample-and-holds' common-mode steps were no longer rejected, and were taken out. A pfet diode for the storage reset level sat at 0.4 V at ss_cold and was replaced by a poly divider at 0.75 VDD.
+
+## Sample-and-hold release steps at the default tolerance
+
+At reltol=1e-4 the held OUTS scattered by about 0.1 mV from run to run at ff_hot, because the release step of the sample-and-hold was resolved differently each time. The comparator's bisection then stopped at a 35 uV gap instead of 20 uV, and the trim testbench's reads, whose column offset has a spread near 0.1 mV, moved by as much. The comparator and trim testbenches now run at reltol=1e-5, and the channel and stage-1 testbenches, whose figures resolve 0.1 mV or more, at 1e-4. `make tolerance` halves each of them once in a test copy.
+
+## Supply steps between SHR and SHS
+
+The input pair of ota_fc first had its body on VDD, so about 0.1 pF of gate-to-body capacitance put about 0.17 of any VDD step onto the held REF1, which stage 1 amplifies by about 14, and the trim plates rested on a tap at 0.30 VDD. The pair now sits in its own well tied to its tail, and the trim DAC's taps moved to the bottom of the bias string (VDD/640 and VDD/320). A channel testbench with a 1 mV step between SHR and SHS of a dark read then still gave -4.9 mV at the output (signoff sim at tt, schematic), for two more reasons. FD took 0.37 of the step, through the follower's drain and the reset pfet's well, which is the pixel array's own supply and is now a separate source in the testbench with its own figure. ota_5t's positive input was the VDD-ratiometric VCM2, so X2 followed 0.58 of the step and out2 moved 1.04 mV. VCM2 is now sampled onto a 0.3 pF hold capacitor in stage 2 with PHI4 and held through the read. A step of the channel's supply now moves the output by 18 to 88 uV, 1.4 to 6.8 uV at the follower gate (channel testbench, tt to ff_hot, schematic with stage1, ota_fc and trim_dac extracted).
+
+## Loop gains with the gate capacitance on the wrong side
+
+ota1_loop and ota2_loop broke their loops at the OTA's inverting input with a voltage source alone, so the input pair's gate capacitance sat on the driven side and the summing node lost it, and ota1_loop held X2 with an ideal source. With Middlebrook's double injection at the same point and stage 2 built as in the channel, ota2's margin in the hold phase at tt fell from 90.2 degrees (the earlier CI run) to 68.5 degrees, because its input gate is a large part of the 0.4 pF at X2, and ota1's amplify-phase margin from 73.3 to 70.3 degrees (both signoff sim at tt, schematic). Both are above 60 degrees at every corner and crossing.
+
+## Open-loop gain at the bottom of out1
+
+The plan asks ota_fc for 72 dB over out1 from 0.23 VDD (0.39 V at 1.7 V) to 0.8 V above its reset level, which keeps the finite-gain error of stage 1 at 0.5%. On the schematic it gave 67.4 dB at tt and 60.6 dB at ff_hot at 0.39 V before the pair's body was tied to its tail. Three attempts followed, each on the schematic at the three corners. With the body tie the gain at 0.23 VDD is 71.4 dB at tt, 71.5 dB at ss_cold and 70.0 dB at ff_hot, and 69.1 to 70.5 dB on the extracted layout. A shorter triode reference in the nfet cascode bias (L 2.0 um instead of 2.3 um) lowers the folding nodes by about 30 mV and gained 0.7 to 1.2 dB, to 71.2 dB at ff_hot, but cost 2 degrees of phase margin and 1 uV of read noise, and was not kept. An input pair of L 1.5 um reached 73.0 to 74.0 dB, but its gate capacitance on X1 raised the read noise at 85 C from 98 to 118 uV, and was not kept. The gain stays 1.5 to 3 dB short of the plan's budget and is listed as open. Stage 1's closed-loop gain is 16.02 to 16.07 on the extracted layout, within 0.5% of 16.
+
+## First layouts
+
+The drawn cells failed their first checks in a few ways worth keeping. The kit's via procedures refused every via while the script ran in `units microns`, which makes their size checks read microns as internal units, so the scripts run in internal units. Port labels on a rail covered by a via array moved onto the via layer, so each rail keeps a via-free stretch for its label. In ota_fc the MIRROR bus stopped short of two units, and a resistor track overlapped the other side's sink bus, both found by LVS. Guard rings with full-length contact rows collided at their corners (mcon spacing), and the middle nfet row was more than 15 um from a substrate tap (LU.2). In stage1 a ground shield in metal3 ran between the MIM units, where metal3 that is not a plate must stay 1.34 um clear, and the ground tie of the 4 pF capacitor tripped Magic's capm.11 and then KLayout's capm.2b_a before it was moved 2.3 um away. In trim_dac one inverter input per bit was open, because a link stopped at its first gate, and joined dummy plates made metal3 wider than 3 um, which needs 0.4 um of spacing.
+
+## Extracted OTA gain below the schematic's
+
+The extracted ota_fc gives 0.4 to 2.5 dB less open-loop gain than its schematic. Its devices are drawn as unit fingers of other widths than the schematic's instances (the input pair as sixteen 5 um devices, the sinks as 8 um ones), and the kit's models are binned by finger width, so the two netlists use different parameter sets. The extracted netlist is the one that is signed off.
