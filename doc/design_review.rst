@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16. Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
+The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16, and a reading of the first landed channel added R17 to R20. Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,23 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - A model whose transfer is a table taken from the whole-channel run would agree with the transistors by construction, and a planted gain fault would move both.
      - The model's transfer must come only from block runs (stage 1 gain and settling, stage 2, buffer, trim step); the whole-channel ramp is only its reference.
      - waits for the model; the rule stands in the pending list.
+   * - R17
+     - high
+     - The search nulls the comparator, not the column: OUTR minus OUTS at mid code had 0.06 to 0.10 mV sigma over 20 samples, and 1.8 to 2.0 mV after the search, because the comparator's own offset (1.35 to 1.44 mV sigma) was written into the column.
+     - The comparator stores its own offset on the output capacitors of two preamplifier stages during AZ, while SHR and SHS both track the buffer output, and is clocked only in calibration. The trim step is VDD/640 (LSB 0.40 to 0.49 mV), the trip search runs with the comparator clocked as in calibration, and the column's own offset is printed beside the residual.
+     - project row comparator_offset (0.3 mV sigma, 20 samples at every corner, comparator testbench); trim testbench prints column_offset_before_mv beside residual_mv, with mean and sigma in the datasheet; project rows held_level_move (0.1 mV) and trim_code_inside in the channel testbench; tests/comparator.test. Figures are in the README's table of results.
+   * - R18
+     - medium
+     - The whole-channel and trim testbenches ran at the default reltol, which moved dark outputs by millivolts and offsets by about 0.5 mV per sample.
+     - reltol 1e-5 in the channel, trim and comparator testbenches, 1e-4 in stage1_step. At 1e-4 the channel testbench still scattered FD's drift at 85 C by 0.03 mV from read to read, which the supply-step figure cannot tolerate.
+     - ``make tolerance`` halves every tolerance in a test copy and runs stage1_step, comparator, trim and channel at ff_hot; its figures are recorded in the datasheet.
+   * - R19
+     - medium
+     - The supply reaches the held references between SHR and SHS: ota_fc's input pair had its body on VDD under the held REF1, the trim plates sat on a 0.30 VDD tap, and ota_5t's reference VCM2 is VDD-ratiometric.
+     - ota_fc's pair in its own well tied to its tail; trim taps at VDD/640 and VDD/320; VCM2 sampled in stage 2 at the end of PHI4 and held through the read (REF2). The pixel array's own supply is a separate source in the channel testbench.
+     - project row supply_step: a 1 mV VDD step between SHR and SHS of a dark read, referred to the follower gate, at most 10 uV at every corner. The channel testbench also prints pixel_supply_step_gate_uv for a step of the pixel's supply, about 0.3 of which reaches FD.
+   * - R20
+     - low
+     - ota1_loop broke its loop with a voltage source alone, so the input pair's gate left X1, and held X2 with an ideal source.
+     - Middlebrook's double injection at the OTA's inverting input in ota1_loop and ota2_loop, with stage 2 built as in the channel as stage 1's load.
+     - ota1_phase_margin, ota1_reset_phase_margin and ota2_phase_margin at every corner. Measured this way, ota2's margin at tt fell from 90.2 to 68.5 degrees (doc/failures.md).
