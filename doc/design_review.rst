@@ -26,12 +26,12 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - high
      - Mid-rail transmission gates at ss_cold reached 0.8 MOhm, so SHS kept part of the previous trial and S4 put a pole into stage 2's reset loop.
      - LVT devices in S4, the PHI4B switch, SHR and SHS; ota2_loop also in the reset configuration.
-     - an on-resistance sweep at ss_cold from 0.3 to 1.5 V, run outside CI while the switches were sized: worst 20.6 kOhm at 0.9 V. ota2_loop prints the lower margin of hold and reset at every corner (ota2_phase_margin). The channel testbench calibrates from code 0 at every corner. A dark read after a full-scale read is not in the testbench yet.
+     - an on-resistance sweep at ss_cold from 0.3 to 1.5 V, run outside CI while the switches were sized: worst 20.6 kOhm at 0.9 V. ota2_loop prints the lower margin of hold and reset at every corner (ota2_phase_margin). The channel testbench calibrates from code 0 at every corner. The channel testbench prints dark_after_bright_mv, a dark read straight after the brightest read against a later dark read.
    * - R4
      - high
      - The noise table left out the nfet 1/f of the column and folding sinks, referred later terms by 16 and used a 2.0 us interval.
      - Sinks with L of 4 um or more, terms referred by the chain's own gain, CDS over 1.5 us. The column sink's gate is also sampled in PHI1 and held through the read, and ota_fc's folding sinks are degenerated.
-     - noise testbench prints read_noise_uv and each block's part at 27 and 85 C (read_noise). The first cut gave 237 uV (doc/failures.md). ``make short-sinks`` runs a test copy with the column and folding sinks at L = 1 um: 104 uV at 27 C and 109 uV at 85 C against 83 and 89 uV, with the column sink's part up from 49 to 77 uV. It no longer exceeds 200 uV, because the sink's gate is now held through the read and the folding sinks are degenerated.
+     - noise testbench prints read_noise_uv and each block's part at 27 and 85 C (read_noise). The first cut gave 237 uV (doc/failures.md). ``make short-sinks`` runs a test copy with the column and folding sinks at L = 1 um, with ota_fc simulated from its schematic: 112 uV at 27 C and 117 uV at 85 C against 89 and 99 uV in the CI run, with the column sink's part up from 42 to 72 uV at 27 C. It no longer exceeds 200 uV, because the sink's gate is now held through the read and the folding sinks are degenerated.
    * - R5
      - medium
      - Levels given only at 1.8 V hid VCM2 and ota_5t's tail at 1.7 V and out1 at the lowest code.
@@ -61,7 +61,7 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - medium
      - A residual "within one LSB of zero" has no margin against a small comparator offset, so cal_clocks went missing in some cases.
      - A calibration counts when reads at the final code and its neighbour give opposite decisions.
-     - benches/cal_check.sv makes the two reads; the channel testbench prints cal_clocks only when they differ (calibration_clocks). ``make threshold-shift`` runs a test copy with a +1 mV threshold shift on the comparator's INP: cal_clocks 6 at tt, ss_cold and ff_hot.
+     - benches/cal_check.sv makes the two reads; the channel testbench prints cal_clocks only when they differ (calibration_clocks). ``make threshold-shift`` runs a test copy with a +1 mV threshold shift on the comparator's INP: cal_clocks 6 at tt, ss_cold and ff_hot, also with the comparator that stores its offset.
    * - R11
      - low
      - Gain against the signed column step would print about -13.4.
@@ -86,7 +86,7 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - high
      - The search drives OUTR minus OUTS to minus the comparator's offset, which the column ADC then digitises, and no row saw it.
      - Project row analog_residual holds OUTR minus OUTS after the search, without the comparator's offset, to 5 mV sigma at every corner; the comparator is sized for a small offset.
-     - trim testbench prints residual_mv for each of 20 samples per corner (analog_residual). The comparator's own offset is about 1.5 mV sigma.
+     - trim testbench prints residual_mv for each of 20 samples per corner (analog_residual). The comparator now stores its own offset, see R17.
    * - R16
      - high
      - A model whose transfer is a table taken from the whole-channel run would agree with the transistors by construction, and a planted gain fault would move both.
@@ -95,7 +95,7 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
    * - R17
      - high
      - The search nulls the comparator, not the column: OUTR minus OUTS at mid code had 0.06 to 0.10 mV sigma over 20 samples, and 1.8 to 2.0 mV after the search, because the comparator's own offset (1.35 to 1.44 mV sigma) was written into the column.
-     - The comparator stores its own offset on the output capacitors of two preamplifier stages during AZ, while SHR and SHS both track the buffer output, and is clocked only in calibration. The trim step is VDD/640 (LSB 0.40 to 0.49 mV), the trip search runs with the comparator clocked as in calibration, and the column's own offset is printed beside the residual.
+     - The comparator stores its own offset on the output capacitors of two preamplifier stages during AZ, while SHR and SHS both track the buffer output, and is clocked only in calibration. The trim step is VDD/640 (LSB 0.41 to 0.49 mV), the trip search runs with the comparator clocked as in calibration, and the column's own offset is printed beside the residual.
      - project row comparator_offset (0.3 mV sigma, 20 samples at every corner, comparator testbench); trim testbench prints column_offset_before_mv beside residual_mv, with mean and sigma in the datasheet; project rows held_level_move (0.1 mV) and trim_code_inside in the channel testbench; tests/comparator.test. Figures are in the README's table of results.
    * - R18
      - medium
