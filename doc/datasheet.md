@@ -95,7 +95,7 @@ The channel, trim and comparator testbenches run at reltol=1e-5 and stage1_step 
 | channel | every output, gain and dark figure | 10 uV or less | |
 | channel | supply_step_gate_uv | 0.06 uV | 3.43 uV, limit 10 uV |
 
-No code or decision changed. The trim step moves by up to 3.6%, more than its small spread over the samples, and the figures that it sets (half range and the residual) stay within a tenth of their limits and spreads.
+No code or decision changed. The trim step, and with it the half range, moves by up to 3.6%, which is more than their small spread over the samples but about a hundredth of the half range's stretch bound. The residual after the search moves by less than a twentieth of its spread.
 
 ## Read noise
 
