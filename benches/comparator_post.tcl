@@ -8,16 +8,7 @@ set hold_time 0.6e-6
 set end_time 2.4e-6
 
 # trials.txt: level, held INP minus INM, CMP at 3.8 us
-set table [measure::read_table [file join $folder trials.txt]]
-set differences [measure::column $table 1]
-set decisions {}
-foreach output [measure::column $table 2] {
-    lappend decisions [expr {$output > 0.5 * $vdd ? 1 : 0}]
-}
-lassign [measure::trip_from_trials $differences $decisions] trip gap
-if {$gap > 20e-6} {
-    error "comparator: the search stopped at a gap of [format %.1f [expr {1e6 * $gap}]] uV"
-}
+set trip [measure::search_trip [file join $folder trials.txt] $vdd 20e-6]
 puts "offset_mv = [format %.5f [expr {-1e3 * $trip}]]"
 
 # kick.txt: time, OUTR, OUTS, comparator supply current, from one trial

@@ -167,15 +167,7 @@ set low [level_at [file join $folder read15.txt] 3.55e-6]
 set high [level_at [file join $folder read16.txt] 3.55e-6]
 
 # trip point from the search's trials, on the difference that the comparator holds
-set table [measure::read_table [file join $folder trials.txt]]
-set decisions {}
-foreach output [measure::column $table 2] {
-    lappend decisions [expr {$output > 0.5 * $vdd ? 1 : 0}]
-}
-lassign [measure::trip_from_trials [measure::column $table 1] $decisions] trip gap
-if {$gap > 20e-6} {
-    error "trim: the trip search stopped at a gap of [format %.1f [expr {1e6 * $gap}]] uV"
-}
+set trip [measure::search_trip [file join $folder trials.txt] $vdd 20e-6]
 
 set figures [measure::trim_figures $low $high $trip [list measure::gaussian $decision_noise]]
 foreach {name key} {offset_before_mv offset_before offset_after_mv offset_after residual_mv residual

@@ -3,7 +3,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column sample phase_margin settle_error step_gain \
         slope_fit cds_noise lowest highest sigma mean sar_search \
-        crossings average gaussian trim_figures named_column trip_from_trials largest_change
+        crossings average gaussian trim_figures named_column trip_from_trials search_trip largest_change
 }
 
 # tables written by ngspice's wrdata with wr_vecnames and wr_singlescale
@@ -369,6 +369,22 @@ proc measure::trip_from_trials {levels decisions} {
         error "measure: decisions are not monotonic ($high_low decided low, $low_high decided high)"
     }
     return [list [expr {0.5 * ($high_low + $low_high)}] [expr {$low_high - $high_low}]]
+}
+
+# trip point of a search that wrote one trial a line: level, held input
+# difference and CMP. A decision is CMP above half the supply, and a search
+# that stopped at a gap wider than widest fails.
+proc measure::search_trip {path vdd widest} {
+    set table [read_table $path]
+    set decisions {}
+    foreach output [column $table 2] {
+        lappend decisions [expr {$output > 0.5 * $vdd ? 1 : 0}]
+    }
+    lassign [trip_from_trials [column $table 1] $decisions] trip gap
+    if {$gap > $widest} {
+        error "measure: the trip search stopped at a gap of [format %.1f [expr {1e6 * $gap}]] uV"
+    }
+    return $trip
 }
 
 # largest change of values from their value at t0, over t0 to t1

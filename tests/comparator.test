@@ -58,6 +58,21 @@ test trip-unequal {unequal lists fail} -body {
     measure::trip_from_trials {-0.004 0.004 0} {0 1}
 } -returnCodes error -match glob -result {*equal lists*}
 
+test search-trip-known {a written search with CMP at the rails gives its trip} -body {
+    set path [makeFile "level difference output\n-0.001 -0.001 0\n0.001 0.001 1.8\n0 0 1.8\n-0.0005 -0.0005 0\n-0.00025 -0.00025 1.8\n-0.000375 -0.000375 0\n-0.0003125 -0.0003125 0\n-0.00028125 -0.00028125 1.8\n-0.000296875 -0.000296875 1.8\n-0.0003046875 -0.0003046875 1.8\n" search.txt]
+    near [measure::search_trip $path 1.8 10e-6] -0.000308594 1e-9
+} -result 1
+
+test search-trip-half-supply {CMP is read against half of the supply it is given} -body {
+    set path [makeFile "level difference output\n-0.001 -0.001 0.5\n0.001 0.001 1.2\n" supply.txt]
+    list [measure::search_trip $path 1.8 3e-3] [catch {measure::search_trip $path 0.9 3e-3}]
+} -result {0.0 1}
+
+test search-trip-wide {a search that stopped wider than allowed fails} -body {
+    set path [makeFile "level difference output\n-0.001 -0.001 0\n0.001 0.001 1.8\n" wide.txt]
+    measure::search_trip $path 1.8 20e-6
+} -returnCodes error -match glob -result {*gap of 2000.0 uV*}
+
 # held input
 proc held_input {} {
     set times {}
