@@ -49,21 +49,16 @@ if {$checked && $counted} {
     puts "note: calibration does not count (checked $checked, opposite decisions $counted), so no cal_clocks"
 }
 
-# fd in the reads whose decisions the search takes, rstb held low
+# the reads whose decisions the search takes, rstb held low
 # the read before the first clock is left out, because that clock only loads the trial code
+# fd from SHR to SHS, and the held levels from the end of SHS through the latch and its reset
 set first_clock [lindex $edges 0]
 set drift 0.0
+set move 0.0
 for {set cycle [expr {int($first_clock / $period) + 1}]} {$cycle < $first_read} {incr cycle} {
     set t0 [expr {$cycle * $period}]
     set change [expr {abs([at fd [expr {$t0 + 3.5e-6}]] - [at fd [expr {$t0 + 2.0e-6}]])}]
     set drift [expr {max($drift, $change)}]
-}
-puts "fd_drift_mv = [format %.4f [expr {1e3 * $drift}]]"
-
-# held levels from the end of SHS through the latch and its reset, in the same reads
-set move 0.0
-for {set cycle [expr {int($first_clock / $period) + 1}]} {$cycle < $first_read} {incr cycle} {
-    set t0 [expr {$cycle * $period}]
     foreach name {outr outs} {
         set held [at $name [expr {$t0 + 3.52e-6}]]
         foreach t $times v $trace($name) {
@@ -73,6 +68,7 @@ for {set cycle [expr {int($first_clock / $period) + 1}]} {$cycle < $first_read} 
         }
     }
 }
+puts "fd_drift_mv = [format %.4f [expr {1e3 * $drift}]]"
 puts "held_move_mv = [format %.4f [expr {1e3 * $move}]]"
 
 # reads: zero and three levels
