@@ -37,14 +37,13 @@ crossings: rtl
 # test copies of the project with a patch from tests/cases, run outside CI
 # threshold-shift: a +1 mV comparator threshold, calibration must still count
 # short-sinks: 1 um column and folding sinks, their 1/f noise in the read noise
-# tolerance: reltol halved in the channel and trim testbenches, whose figures must not move
+# tolerance: reltol halved in every transient testbench, whose figures must not move
 threshold-shift:
 	$(MAKE) test-copy NAME=comparator_threshold_shift BENCH=channel CORNERS="tt ss_cold ff_hot"
 
 short-sinks:
 	$(MAKE) test-copy NAME=short_sinks BENCH=noise CORNERS=tt
 
-# half_reltol: every transient deck's tolerance halved, at the corner where the default first misled
 tolerance:
 	$(MAKE) test-copy NAME=half_reltol BENCH="stage1_step comparator trim channel" CORNERS=ff_hot
 

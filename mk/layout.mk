@@ -6,7 +6,7 @@ LAYOUT_CELLS := ota_fc stage1 trim_dac
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 
 # each script draws one leaf cell and writes CELL.gds into the folder that it runs in
-$(LAYOUT_DIR)/%.gds: layout/%.tcl | $(LAYOUT_DIR)
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl | $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 \
 		|| { tail -n 20 $*.log; exit 1; }
 	test -s $@
