@@ -6,6 +6,7 @@ all: rtl layout
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/plots.mk
 
 test:
 	tclsh tests/all.tcl

@@ -1,26 +1,32 @@
 `timescale 1ns / 1ps
 
-// inputs  = {CMP, CAL_START, RST_N, CALCLK}
+// inputs  = {VOTE_PAIRS[5:0], LOAD_CODE[4:0], BYPASS, CMP, CAL_START, RST_N, STROBE, CALCLK}
 // outputs = {COUNTED, CHECKED, DONE, CODE[4:0]}
 module cal_check (
-    input  logic [3:0] inputs,
-    output logic [7:0] outputs
+    input  logic [16:0] inputs,
+    output logic [7:0]  outputs
 );
 
-    logic       calclk, rst_n, cal_start, cmp;
+    logic       calclk, strobe, rst_n, cal_start, cmp, bypass;
+    logic [4:0] load_code;
+    logic [5:0] vote_pairs;
     logic [4:0] final_code, neighbour;
     logic       done, checked, counted;
     logic       at_neighbour, first_decision;
 
-    assign {cmp, cal_start, rst_n, calclk} = inputs;
+    assign {vote_pairs, load_code, bypass, cmp, cal_start, rst_n, strobe, calclk} = inputs;
 
     cal_sar search (
-        .CALCLK   (calclk),
-        .RST_N    (rst_n),
-        .CAL_START(cal_start),
-        .CMP      (cmp),
-        .CODE     (final_code),
-        .DONE     (done)
+        .CALCLK    (calclk),
+        .STROBE    (strobe),
+        .RST_N     (rst_n),
+        .CAL_START (cal_start),
+        .CMP       (cmp),
+        .VOTE_PAIRS(vote_pairs),
+        .BYPASS    (bypass),
+        .LOAD_CODE (load_code),
+        .CODE      (final_code),
+        .DONE      (done)
     );
 
     always_comb begin

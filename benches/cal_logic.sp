@@ -1,12 +1,18 @@
-.subckt cal_logic CALCLK RST_N CAL_START CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE CHECKED COUNTED VDD VSS
+.subckt cal_logic CALCLK STROBE RST_N CAL_START CMP BYPASS LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 PAIRS0 PAIRS1 PAIRS2 PAIRS3 PAIRS4 PAIRS5 CODE0 CODE1 CODE2 CODE3 CODE4 DONE CHECKED COUNTED VDD VSS
 
 * thresholds into the logic
 * in_low equals in_high so that no edge passes through an unknown level, because Verilog counts 0 to x and x to 1 as two rising edges
-AINPUT [CMP CAL_START RST_N CALCLK] [cmp_logic start_logic reset_logic clock_logic] threshold
+AINPUT [PAIRS5 PAIRS4 PAIRS3 PAIRS2 PAIRS1 PAIRS0 LOAD4 LOAD3 LOAD2 LOAD1 LOAD0 BYPASS CMP CAL_START RST_N STROBE CALCLK]
++ [pairs5_logic pairs4_logic pairs3_logic pairs2_logic pairs1_logic pairs0_logic
++ load4_logic load3_logic load2_logic load1_logic load0_logic
++ bypass_logic cmp_logic start_logic reset_logic strobe_logic clock_logic] threshold
 .model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * search and neighbour check in Icarus
-ALOGIC [cmp_logic start_logic reset_logic clock_logic] [counted_logic checked_logic done_logic code4_logic code3_logic code2_logic code1_logic code0_logic] search
+ALOGIC [pairs5_logic pairs4_logic pairs3_logic pairs2_logic pairs1_logic pairs0_logic
++ load4_logic load3_logic load2_logic load1_logic load0_logic
++ bypass_logic cmp_logic start_logic reset_logic strobe_logic clock_logic]
++ [counted_logic checked_logic done_logic code4_logic code3_logic code2_logic code1_logic code0_logic] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_check.vvp"]
 
 * levels out of the logic

@@ -1,15 +1,19 @@
-tetra-readout channel: power-up, calibration, check and four reads
+tetra-readout channel: power-up, calibration, check and normal reads
 
 .include $ROOT/cells/channel.sp
 .include $ROOT/benches/cal_logic.sp
 
 .options reltol=1e-5
+* ngspice puts gmin across every junction, and the default 1e-12 S across the reset pfet's drain
+* junction, reverse biased by VDD - VRST, charges the 2 fF floating FD by 0.5 pA (0.3 mV a read);
+* the kit's own junction leakage there is two orders of magnitude lower
+.options gmin=1e-15
 
 .param period=5u
 .param qe=1.602e-19
 
 * supplies ramp from zero
-* the channel's supply steps by 1 mV between SHR and SHS of the next to last read, the pixel's in the last read
+* the channel's supply steps by 1 mV between SHR and SHS of the read at 85 us, the pixel's in the read at 90 us
 VDD VDD 0 PWL(0 0 1u {vdd} 87.5u {vdd} 87.502u {vdd + 1m})
 VDDPIX VDDPIX 0 PWL(0 0 1u {vdd} 92.5u {vdd} 92.502u {vdd + 1m})
 VSS VSS 0 0
@@ -24,14 +28,16 @@ CPD FD 0 0.1f ; photodiode junction; the pixel itself holds about 1.99 fF on FD,
 IPD FD 0 PWL(0 0
 + 62.100u 0 62.102u {150*qe/22n} 62.122u {150*qe/22n} 62.124u 0
 + 67.100u 0 67.102u {350*qe/22n} 67.122u {350*qe/22n} 67.124u 0
-+ 72.100u 0 72.102u {600*qe/22n} 72.122u {600*qe/22n} 72.124u 0)
++ 72.100u 0 72.102u {900*qe/22n} 72.122u {900*qe/22n} 72.124u 0)
 CCOL COL 0 1p ; column line and the other pixels on it, an estimate
 
 * column
 XDUT COL VRST IBIAS PHI1 PHI2 PHI4 PHI4B SHR SHS TRIM AZ LATCH CODE0 CODE1 CODE2 CODE3 CODE4 CMP OUTR OUTS VDD VSS channel
 
 * successive-approximation logic
-XCAL CALCLK RST_N CAL_START CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE CHECKED COUNTED VDD VSS cal_logic
+* one decision a step (N = 1); after the normal reads, bypass loads code 0 and then code 31
+XCAL CALCLK STROBE RST_N CAL_START CMP BYPASS LOAD LOAD LOAD LOAD LOAD VSS VSS VSS VSS VSS VSS
++ CODE0 CODE1 CODE2 CODE3 CODE4 DONE CHECKED COUNTED VDD VSS cal_logic
 
 * clocks, 2 ns edges through 1 kOhm
 * SHS also tracks with SHR, so that both held levels start each read from the reset level
@@ -73,9 +79,12 @@ VAZ AZ_S 0 PWL(
 + 46.602u {vdd} 46.98u {vdd} 46.982u 0 51.6u 0
 + 51.602u {vdd} 51.98u {vdd} 51.982u 0 55u 0
 + 55.002u {vdd})
+VSTROBE STROBE_S 0 PULSE(0 {vdd} 3.9u 2n 2n 0.498u {period})
 VCALCLK CALCLK_S 0 PULSE(0 {vdd} 4u 2n 2n 0.498u {period})
 VRSTN RST_N_S 0 PWL(0 0 18u 0 18.002u {vdd})
 VSTART CAL_START_S 0 PWL(0 0 18.5u 0 18.502u {vdd})
+VBYPASS BYPASS_S 0 PWL(0 0 93u 0 93.002u {vdd})
+VLOAD LOAD_S 0 PWL(0 0 98u 0 98.002u {vdd})
 RRSTB RSTB_S RSTB 1k
 RSEL SEL_S SEL 1k
 RPHI1 PHI1_S PHI1 1k
@@ -87,17 +96,21 @@ RSHS SHS_S SHS 1k
 RTRIM TRIM_S TRIM 1k
 RLATCH LATCH_S LATCH 1k
 RAZ AZ_S AZ 1k
+RSTROBE STROBE_S STROBE 1k
 RCALCLK CALCLK_S CALCLK 1k
 RRSTN RST_N_S RST_N 1k
 RSTART CAL_START_S CAL_START 1k
+RBYPASS BYPASS_S BYPASS 1k
+RLOAD LOAD_S LOAD 1k
 
 .save v(outr) v(outs) v(col) v(fd) v(xdut.out1) v(done) v(counted) v(checked) v(calclk) v(cal_start)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(cmp) i(vdd)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(cmp) i(vdd) @m.xdut.xsink.xms.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-tran 2n 95u 0 10n
+tran 2n 105u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(outr) v(outs) v(col) v(fd) v(xdut.out1) v(done) v(counted) v(checked) v(calclk) v(cal_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(cmp) i(vdd)
+wrdata sink.txt @m.xdut.xsink.xms.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

@@ -7,6 +7,9 @@ foreach {key name} {outr v(outr) outs v(outs) col v(col) fd v(fd) out1 v(xdut.ou
     set trace($key) [measure::named_column $table $name]
 }
 set times [measure::column $table 0]
+set sink [measure::read_table [file join $env(SIGNOFF_DIR) sink.txt]]
+set sink_times [measure::column $sink 0]
+set sink_vdsat [measure::column $sink 1]
 set vdd $env(SIGNOFF_VDD)
 set half [expr {$vdd / 2.0}]
 set period 5e-6
@@ -15,6 +18,30 @@ set reads 4
 
 proc at {name t} {
     measure::sample $::times $::trace($name) $t
+}
+
+proc code_at {t} {
+    set code 0
+    foreach bit {0 1 2 3 4} {
+        if {[at code$bit $t] > $::half} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+# lowest and highest out1 from phi2 to the end of shs in one read
+proc out1_range {read} {
+    set t0 [expr {($::first_read + $read) * $::period}]
+    set low Inf
+    set high -Inf
+    foreach t $::times v $::trace(out1) {
+        if {$t >= $t0 + 1.13e-6 && $t <= $t0 + 3.5e-6} {
+            set low [expr {min($low, $v)}]
+            set high [expr {max($high, $v)}]
+        }
+    }
+    return [list $low $high]
 }
 
 # calibration
@@ -33,12 +60,7 @@ set clocks [llength $edges]
 if {$clocks == 0} {
     error "channel: no calibration clock between CAL_START and DONE"
 }
-set code 0
-foreach bit {0 1 2 3 4} {
-    if {[at code$bit [expr {$first_read * $period}]] > $half} {
-        incr code [expr {1 << $bit}]
-    }
-}
+set code [code_at [expr {$first_read * $period}]]
 puts "final_code = $code"
 puts "code_saturated = [expr {$code == 0 || $code == 31}]"
 set checked [expr {[at checked [expr {$first_read * $period}]] > $half}]
@@ -71,7 +93,7 @@ for {set cycle [expr {int($first_clock / $period) + 1}]} {$cycle < $first_read} 
 puts "fd_drift_mv = [format %.4f [expr {1e3 * $drift}]]"
 puts "held_move_mv = [format %.4f [expr {1e3 * $move}]]"
 
-# reads: zero and three levels
+# reads: dark, two levels and full scale
 set drops {}
 set outputs {}
 for {set read 0} {$read < $reads} {incr read} {
@@ -86,32 +108,45 @@ for {set read 0} {$read < $reads} {incr read} {
 lassign [measure::slope_fit $drops $outputs] gain intercept
 puts "gain = [format %.4f $gain]"
 puts "dark_output_mv = [format %.3f [expr {1e3 * [lindex $outputs 0]}]]"
+puts "full_scale_nonlinearity_pct = [format %.4f [expr {100 * [measure::endpoint_nonlinearity $drops $outputs]}]]"
 
-# dark reads after the brightest: straight after it, as reference, with a 1 mV step of the channel's VDD
+# column sink at the end of shs in the full-scale read
+set t [expr {($first_read + 3) * $period + 3.5e-6}]
+set vdsat [measure::sample $sink_times $sink_vdsat $t]
+puts "full_scale_col_v = [format %.4f [at col $t]]"
+puts "sink_headroom_v = [format %.4f [expr {[at col $t] - $vdsat}]]"
+
+# dark reads after full scale: straight after it, as reference, with a 1 mV step of the channel's VDD
 # between SHR and SHS, and with the same step of the pixel's supply
 set dark {}
 foreach read {4 5 6 7} {
     set t [expr {($first_read + $read) * $period + 3.55e-6}]
     lappend dark [expr {[at outr $t] - [at outs $t]}]
 }
-lassign $dark after_bright reference channel_step pixel_step
-puts "dark_after_bright_mv = [format %.4f [expr {1e3 * ($after_bright - $reference)}]]"
+lassign $dark after_full_scale reference channel_step pixel_step
+puts "dark_after_full_scale_mv = [format %.4f [expr {1e3 * ($after_full_scale - $reference)}]]"
 puts "supply_step_output_uv = [format %.2f [expr {1e6 * ($channel_step - $reference)}]]"
 puts "supply_step_gate_uv = [format %.3f [expr {1e6 * abs($channel_step - $reference) / $gain}]]"
 puts "pixel_supply_step_gate_uv = [format %.3f [expr {1e6 * abs($pixel_step - $reference) / $gain}]]"
 
-# out1 in the dark read, from phi2 to the end of shs
-set t0 [expr {$first_read * $period}]
-set low Inf
-set high -Inf
-foreach t $times v $trace(out1) {
-    if {$t >= $t0 + 1.13e-6 && $t <= $t0 + 3.5e-6} {
-        set low [expr {min($low, $v)}]
-        set high [expr {max($high, $v)}]
-    }
-}
+# out1 in the dark read after calibration, and in dark reads at the ends of the trim range
+lassign [out1_range 0] low high
 puts "out1_dark_min_v = [format %.4f $low]"
 puts "out1_dark_max_v = [format %.4f $high]"
+set trim_low Inf
+foreach read {8 9} expected {0 31} {
+    set t0 [expr {($first_read + $read) * $period}]
+    set loaded [code_at [expr {$t0 + 1e-6}]]
+    if {$loaded != $expected} {
+        error "channel: bypass should hold code $expected in read $read, the code lines read $loaded"
+    }
+    lassign [out1_range $read] low high
+    puts "out1_code${expected}_min_v = [format %.4f $low]"
+    puts "out1_code${expected}_max_v = [format %.4f $high]"
+    puts "code${expected}_output_mv = [format %.3f [expr {1e3 * ([at outr [expr {$t0 + 3.55e-6}]] - [at outs [expr {$t0 + 3.55e-6}]])}]]"
+    set trim_low [expr {min($trim_low, $low)}]
+}
+puts "out1_trim_ends_min_v = [format %.4f $trim_low]"
 
 # supply, one read cycle with light
 set t0 [expr {($first_read + 1) * $period}]

@@ -3,7 +3,7 @@ comparator trip point, clocked as in calibration
 * at reltol=1e-4 the sample-and-hold's release step scatters by 0.1 mV from trial to trial
 .options reltol=1e-5
 .param level=0 shift=1.5u
-.param vcm={0.75*vdd - 0.25}
+.param vcm={0.8*vdd - 0.25}
 
 * supplies
 * the comparator has a supply of its own so that its current can be read

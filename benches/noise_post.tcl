@@ -48,3 +48,4 @@ puts "noise_stage2_hold_uv = [format %.2f [expr {1e6 * $hold}]]"
 puts "noise_sample_hold_uv = [format %.2f [expr {1e6 * $samples}]]"
 set total [expr {sqrt($stage1 ** 2 + $hold ** 2 + $samples ** 2)}]
 puts "read_noise_uv = [format %.2f [expr {1e6 * $total}]]"
+puts "output_noise_uv = [format %.1f [expr {1e6 * $total * $chain_gain * $buffer_gain}]]"

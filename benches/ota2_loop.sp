@@ -61,7 +61,7 @@ XRESET PHI4_RESET PHI4B_RESET VDD 0 stage2_loop
 
 * start the operating point at the intended levels, so that a loop of the wrong
 * sign settles at its unstable balance and shows as regenerative
-.nodeset v(xhold.out2)={0.75*vdd} v(xhold.x2)={0.58*vdd} v(xhold.inm)={0.58*vdd}
+.nodeset v(xhold.out2)={0.8*vdd} v(xhold.x2)={0.58*vdd} v(xhold.inm)={0.58*vdd}
 .nodeset v(xreset.out2)={0.58*vdd} v(xreset.x2)={0.58*vdd} v(xreset.inm)={0.58*vdd}
 
 .control

@@ -11,8 +11,9 @@ IBIAS vdd ibias 5u
 RBIAS vdd ibias 100meg
 XBIAS ibias ib_col ibn ib_ota2 ib_buf ib_cmp vrst vref1 vcm2 vrst2 vtl vth vdd vss bias
 
-* column line
-VCOL col_source 0 PWL(0 {0.70*vdd - 0.76} 1.12u {0.70*vdd - 0.76} 1.122u {0.70*vdd - 0.81})
+* column line, a 50 mV drop for the 0.8 V step and a 25 mV drop for the gain's second point
+.param drop=0.05
+VCOL col_source 0 PWL(0 {0.70*vdd - 0.76} 1.12u {0.70*vdd - 0.76} 1.122u {0.70*vdd - 0.76 - drop})
 RCOL col_source col 10k ; pixel follower output resistance
 CCOL col vss 1p ; other pixels on the column line, estimated
 
@@ -42,12 +43,15 @@ CW_OUT1 out1 vss 15f ; wire from stage 1 to C3, estimated
 CW_OUT2 out2 vss 10f ; estimated
 
 .save v(out1) v(col)
-.tran 1n 2.4u 0 2n
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+tran 1n 2.4u 0 2n
 wrdata step.txt v(out1) v(col)
+alterparam drop=0.025
+reset
+tran 1n 2.4u 0 2n
+wrdata step_half.txt v(out1) v(col)
 .endc
 .end

@@ -1,14 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
-# decision noise of one read at the output, the chain's noise budget
-set decision_noise 1.5e-3
-
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-# a nominal run has no seed and no mismatch; its decision noise starts from 0
+# a nominal run has no seed and no mismatch
 set seed [expr {$env(SIGNOFF_SEED) eq "" ? 0 : $env(SIGNOFF_SEED)}]
-expr {srand($seed)}
 
 # trip search: bisection on the forced input difference, one auto-zero and one latch a trial
 set search_low -1e-3
@@ -24,20 +20,23 @@ puts $handle "tetra-readout trim: two calibration reads and the comparator's tri
 
 * at reltol=1e-4 the sample-and-holds' release steps scatter by about 0.1 mV from run to run
 .options reltol=1e-5
+* gmin across the reset pfet's drain junction would charge the floating FD of the normal read
+.options gmin=1e-15
 
-.param c0=1 c1=1 c2=1 c3=1 c4=0 run=1 rforce=1e12 level=0 shift=0
-.param vcm=\{0.75*vdd-0.25\}
+.param c0=1 c1=1 c2=1 c3=1 c4=0 run=1 rforce=1e12 level=0 shift=0 normal=0
+.param vcm=\{0.8*vdd-0.25\}
 
 VDD VDD 0 \{vdd\}
 VSS VSS 0 0
 IBIAS VDD IBIAS 5u
 RBIAS VDD IBIAS 100meg
 
-* pixel held in reset, as in calibration
+* pixel held in reset, as in calibration, except in the normal read
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
 CPD FD 0 0.1f
 CCOL COL 0 1p
-VRSTB RSTB 0 0
+* normal=1 releases the reset at 0.5 us, as in a normal read
+VRSTB RSTB 0 PWL(0 0 0.5u 0 0.502u \{vdd*normal\})
 VSEL SEL 0 \{vdd\}
 
 XDUT COL VRST IBIAS PHI1 PHI2 PHI4 PHI4B SHR SHS TRIM AZ LATCH CODE0 CODE1 CODE2 CODE3 CODE4 CMP OUTR OUTS VDD VSS channel
@@ -100,6 +99,11 @@ alterparam c4=1
 reset
 tran 2n 3.56u
 wrdata read16.txt v(outr) v(outs)
+alterparam normal=1
+reset
+tran 2n 3.56u
+wrdata normal16.txt v(outr) v(outs)
+alterparam normal=0
 * the search starts 1.5 us into the read cycle, with the auto-zero already under way
 alterparam run=0
 alterparam rforce=100
@@ -154,6 +158,34 @@ if {[catch {exec ngspice -b trim.sp -o trim.log 2>@1} message]} {
     error "trim: ngspice failed: $message"
 }
 
+# the chain's noise at OUTR minus OUTS from the read-noise testbench on this sample, which sizes
+# the decision noise of the search on the model
+set noise_folder [file join $folder noise]
+file mkdir $noise_folder
+set source [open [file join $root benches noise.sp]]
+set body [read $source]
+close $source
+set handle [open [file join $noise_folder noise.sp] w]
+puts $handle "tetra-readout trim: read noise of this sample
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+[join [lrange [split $body \n] 1 end] \n]"
+close $handle
+cd $noise_folder
+if {[catch {exec ngspice -b noise.sp -o noise.log 2>@1} message]} {
+    error "trim: ngspice failed in the noise testbench: $message"
+}
+set env(SIGNOFF_DIR) $noise_folder
+set noise_figures [exec tclsh [file join $root benches noise_post.tcl] 1.5e-6 200e-15 0.5e-12]
+set env(SIGNOFF_DIR) $folder
+cd $folder
+if {![regexp -line {^output_noise_uv = ([0-9.eE+-]+)$} $noise_figures -> output_noise_uv]} {
+    error "trim: the noise testbench printed no output_noise_uv"
+}
+set decision_noise [expr {1e-6 * $output_noise_uv}]
+file delete [file join $noise_folder noise.txt]
+puts "decision_noise_mv = [format %.4f [expr {1e3 * $decision_noise}]]"
+
 proc level_at {path t} {
     set table [measure::read_table $path]
     set times [measure::column $table 0]
@@ -166,13 +198,67 @@ proc level_at {path t} {
 set low [level_at [file join $folder read15.txt] 3.55e-6]
 set high [level_at [file join $folder read16.txt] 3.55e-6]
 
+# a normal read at code 16 with FD floating from 0.5 us, against the calibration read at that code;
+# the difference is part of the dark level that the search never sees
+set normal [level_at [file join $folder normal16.txt] 3.55e-6]
+set shift [expr {$normal - $high}]
+puts "normal_read_shift_mv = [format %.4f [expr {1e3 * $shift}]]"
+
 # trip point from the search's trials, on the difference that the comparator holds
 set trip [measure::search_trip [file join $folder trials.txt] $vdd 20e-6]
 
-set figures [measure::trim_figures $low $high $trip [list measure::gaussian $decision_noise]]
-foreach {name key} {offset_before_mv offset_before offset_after_mv offset_after residual_mv residual
-        half_range_mv half_range step_mv step comparator_offset_mv comparator_offset} {
+set figures [measure::trim_figures $low $high $trip]
+set column [expr {0.5 * ($low + $high)}]
+set step [dict get $figures step]
+set comparator [dict get $figures comparator_offset]
+foreach {name key} {offset_before_mv offset_before half_range_mv half_range step_mv step comparator_offset_mv comparator_offset} {
     puts "$name = [format %.4f [expr {1e3 * [dict get $figures $key]}]]"
 }
-puts "column_offset_before_mv = [format %.4f [expr {1e3 * 0.5 * ($low + $high)}]]"
-puts "code = [dict get $figures code]"
+puts "column_offset_before_mv = [format %.4f [expr {1e3 * $column}]]"
+
+# the search on the model: cal_sar and the model's column with this sample's offset, trim step and
+# comparator offset, and the chain's noise in every read; the calibration reads have no light, so the
+# model's transfer tables do not enter and two points each satisfy its parameter file
+set model [file join $folder calibration_model.txt]
+set handle [open $model w]
+puts $handle "stage1_gain = 16
+stage1_settling = 0
+out1_offset = 0
+dark_step = 0
+output_reset_level = [format %g [expr {0.8 * $vdd - 0.25}]]
+column_offset = 0
+trim_step = $step
+noise_rms = 0
+stage2_input_0 = -1
+stage2_output_0 = 1
+stage2_input_1 = 1
+stage2_output_1 = -1
+buffer_input_0 = -1
+buffer_output_0 = 1
+buffer_input_1 = 1
+buffer_output_1 = -1"
+close $handle
+
+# N decisions a step; 63 is the default, for which the residual budget is set
+# each N takes the first of its calibrations as this column's one start-up, and all 32 for the rms
+set default_votes 63
+foreach votes {1 3 15 63} {
+    if {[catch {exec vvp -n [file join $root build rtl cal_record.vvp] +model=$model \
+            +column_offset=$column +comparator_offset=$comparator +trim_step=$step +noise=$decision_noise \
+            +decision_noise=0 +votes=$votes +seed=[expr {(1000 * $seed + $votes) % 2147483647}] +calibrations=32} record]} {
+        error "trim: the calibration record for N = $votes failed: $record"
+    }
+    set rows [measure::calibration_record $record]
+    lassign [lindex $rows 0] code($votes) output($votes)
+    set sum 0.0
+    foreach row $rows {
+        set sum [expr {$sum + ([lindex $row 1] + $shift) ** 2}]
+    }
+    puts "adc_offset_n${votes}_mv = [format %.4f [expr {1e3 * ($output($votes) + $shift)}]]"
+    puts "adc_offset_rms_n${votes}_mv = [format %.4f [expr {1e3 * sqrt($sum / [llength $rows])}]]"
+}
+
+# at the default N: comparator-referred offset, the analog residual in the calibration read and the code
+puts "offset_after_mv = [format %.4f [expr {1e3 * ($output($default_votes) + $comparator)}]]"
+puts "residual_mv = [format %.4f [expr {1e3 * $output($default_votes)}]]"
+puts "code = $code($default_votes)"

@@ -63,8 +63,9 @@ XS2 ref1_middle VREF1 VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
 XS3 ref1_upper ref1_middle VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
 XS4 VDD ref1_upper VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
 
-* vrst2
-XT1 rst2_lower VSS VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit, 2 uA in four units
+* vrst2 at 0.8 VDD, so that out2 and the buffer keep their headroom at full scale
+XT0 rst2_bottom VSS VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit, 1.6 uA in five units
+XT1 rst2_lower rst2_bottom VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
 XT2 rst2_middle rst2_lower VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
 XT3 VRST2 rst2_middle VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit
 XT4 VDD VRST2 VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; unit

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16, and a reading of the first landed channel added R17 to R20. Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
+The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16, a reading of the first landed channel added R17 to R20, and a reading of the channel with its first stage drawn added R21 to R24. The revised calibration was reviewed once more (C1 to C5, second table). Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +71,12 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - high
      - A model with one gain cannot meet the 3 mV agreement over the ramp.
      - The model takes its transfer from block runs, see R16.
-     - waits for the model, which is on the pending list.
+     - The model (model/channel_model.sv) carries stage 2's and the buffer's transfers as tables from block runs, and the model testbench prints the transistor ramp's end-point nonlinearity beside ramp_error_mv (model_agreement).
    * - R13
      - medium
      - COL at full scale fell to 0.16 to 0.20 V at ss_cold and 1.7 V.
      - pfet reset with VRST = 0.70 VDD; the pixel follower is an LVT device of W 2 um.
-     - operating point at ss_cold, run outside CI: COL 0.435 V at reset. The channel testbench at ss_cold put COL at 0.456 V at SHS of the 600 e- read. The sink's Vds minus Vdsat is not printed yet.
+     - operating point at ss_cold, run outside CI: COL 0.435 V at reset. The channel testbench at ss_cold put COL at 0.456 V at SHS of the 600 e- read. The channel testbench prints the sink's Vds minus Vdsat at the end of SHS in the full-scale read (project row sink_headroom, 0.1 V or more at every corner; 0.35 V at ss_cold).
    * - R14
      - high
      - Stage 1 released 0.1 us after RSTB rose would freeze part of the reset feedthrough on C1, so a dark read after calibration would drive out1 below the OTA's range.
@@ -91,7 +91,7 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - high
      - A model whose transfer is a table taken from the whole-channel run would agree with the transistors by construction, and a planted gain fault would move both.
      - The model's transfer must come only from block runs (stage 1 gain and settling, stage 2, buffer, trim step); the whole-channel ramp is only its reference.
-     - waits for the model; the rule stands in the pending list.
+     - The model testbench takes stage 1's gain and settling, stage 2's and the buffer's transfers, the trim step, the pixel's dark step and the read noise from block runs at its own corner, and runs the whole channel only for the reference ramp (model_agreement). The planted fault trim_bits_reversed reverses the code lines inside the channel, which no block run sees, and fails model_agreement.
    * - R17
      - high
      - The search nulls the comparator, not the column: OUTR minus OUTS at mid code had 0.06 to 0.10 mV sigma over 20 samples, and 1.8 to 2.0 mV after the search, because the comparator's own offset (1.35 to 1.44 mV sigma) was written into the column.
@@ -112,3 +112,61 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - ota1_loop broke its loop with a voltage source alone, so the input pair's gate left X1, and held X2 with an ideal source.
      - Middlebrook's double injection at the OTA's inverting input in ota1_loop and ota2_loop, with stage 2 built as in the channel as stage 1's load.
      - ota1_phase_margin, ota1_reset_phase_margin and ota2_phase_margin at every corner. Measured this way, ota2's margin at tt fell from 90.2 to 68.5 degrees (doc/failures.md).
+   * - R21
+     - medium
+     - closed_loop_gain counted charge as gain: with no column step out1 moves +2.4 mV across the PHI2 edge at tt, which a single 0.8 V step reads as 0.3% of gain.
+     - The gain is the slope between a 50 mV and a 25 mV column drop in the same testbench; the settling error still comes from the full step.
+     - stage1_step prints gain and single_step_gain; tests/measure.test two-step-offset adds a fixed 2.4 mV to both steps and gets 16 back. The gain reads 15.95 at tt, ss_cold and ff_hot against 16.02 to 16.06 from one step (signoff sim, extracted first stage).
+   * - R22
+     - medium
+     - In a normal dark read FD rose 0.33 mV between SHR and SHS at tt while it held in calibration, so the dark level that calibration saw was not the one the column ADC gets.
+     - The current was ngspice's gmin (1e-12 S) across the reset pfet's drain junction, reverse biased by VDD - VRST: it did not change with junction area, scaled with the bias and vanished with the well at VRST. The channel and trim testbenches set gmin to 1e-15. What remains is real: at ff_hot the reset pfet leaks FD down by about 0.17 mV a read (dark output +1.3 mV), and a normal read sits about 0.5 mV below the calibration read at the same code at tt; about 0.3 mV of that is FD following a 25 uV drift of VRST through the calibration reads, which a floating FD does not see.
+     - doc/failures.md, dark level from gmin. The trim testbench prints normal_read_shift_mv for each sample and adds it to the calibrated offset that the column ADC sees (adc_offset_n63_mv, project row calibrated_offset); the channel testbench prints dark_output_mv after calibration. Mean and sigma over the samples are in the datasheet.
+   * - R23
+     - medium
+     - The channel testbench had no dark read after a full-scale read, no out1 at codes 0 and 31, and no figure for the column sink's headroom at full scale.
+     - A full-scale read (900 electrons) is followed by a dark read; after the normal reads cal_sar's bypass loads code 0 and then code 31 for one dark read each; the sink's Vdsat is saved in the full-scale read.
+     - project rows dark_after_full_scale (within 0.4 mV of a later dark read), out1_trim_ends_low (0.39 V or more) and sink_headroom (0.1 V or more) at every corner.
+   * - R24
+     - low
+     - The function rows never reached full scale; beyond 50 mV of column drop the incremental gain fell to 12.37 at ss_cold, because out2 ran into ota_5t's output range and the buffer's output into its sink's.
+     - The full-scale read takes 55 to 59 mV of column drop. VRST2 moved from 0.75 to 0.80 VDD, which lifts out2 and both held levels by 0.05 VDD; with VRST2 at 0.75 VDD the end-point nonlinearity was 1.28% at ff_hot.
+     - project rows full_scale_reached (50 mV or more) and full_scale_nonlinearity (1% or less) at every corner: 0.26% at ss_cold and 0.29% at ff_hot after the change (signoff sim, extracted first stage); ota2_phase_margin and comparator_offset rerun at the new levels.
+
+Review of the revised calibration
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 25 33
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - run or test, result
+   * - C1
+     - high
+     - After a search with one read a decision the column keeps the comparator's residual offset, the quantisation and about 1.25 times one read's noise, near 1 mV sigma, five to ten times the chain's own spread.
+     - cal_sar decides each step on the majority of N reads; the default N is 63, chosen from a budget of 0.4 mV sigma: LSB over root 12 (0.13 mV), the comparator's offset (under 0.08 mV), the normal-read shift and 1.25 times the read noise over root N (0.2 mV at N = 63). The bypass holds a loaded code.
+     - project row calibrated_offset on the model, trim testbench, 20 samples at every corner: normal dark read after calibration at N = 63, at most 0.4 mV sigma. N = 1, 3 and 15 are printed beside it, with the column's own spread before calibration, in the datasheet.
+   * - C2
+     - high
+     - Chopping the comparator's inputs does not cancel its offset with yes/no decisions.
+     - Offset storage in the comparator, see R17.
+     - project row comparator_offset.
+   * - C3
+     - medium
+     - 0.3 mV sigma is out of reach with a preamplifier gain near 10 and a trip search that resolves 0.4 mV.
+     - Storage around both preamplifier stages and the latch; the trip search is clocked with the auto-zero and resolves 10 uV.
+     - project row comparator_offset, 20 samples at every corner.
+   * - C4
+     - medium
+     - cal_sar took CMP only at CALCLK, so with CALCLK spanning N reads it saw one decision in N, and an even N could tie.
+     - A read-rate STROBE clocks a vote counter that restarts at every CALCLK edge; N = 2 VOTE_PAIRS + 1 is odd by construction. The d_cosim wrapper and the reset test take the new ports.
+     - sar_bench (logic_bench, logic_reset) drives noisy votes in both modes and the bypass around the model; the planted fault vote_threshold (majority taken at ties) is caught by logic_bench. The channel testbench runs N = 1 (calibration_clocks).
+   * - C5
+     - medium
+     - A range sized on sigma alone misses a mean common to every column, and a search that saturates at 0 or 31 goes uncounted.
+     - Half range at least the mean's magnitude plus 4 sigma; saturation flagged.
+     - trim testbench prints mean and sigma (datasheet); project row trim_code_inside.

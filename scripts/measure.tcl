@@ -152,6 +152,48 @@ proc measure::step_gain {times outputs inputs t_before t_after} {
     return [expr {$rise / $drop}]
 }
 
+# gain as the slope between two steps of different size, so that an output change that
+# does not scale with the step (charge injection at the clock edge) drops out
+proc measure::two_step_gain {large small} {
+    lassign $large large_drop large_rise
+    lassign $small small_drop small_rise
+    if {$large_drop == $small_drop} {
+        error "measure: the two steps must differ in size"
+    }
+    return [expr {($large_rise - $small_rise) / double($large_drop - $small_drop)}]
+}
+
+# input drop and output rise between t_before and t_after
+proc measure::step_change {times outputs inputs t_before t_after} {
+    set drop [expr {[sample $times $inputs $t_before] - [sample $times $inputs $t_after]}]
+    set rise [expr {[sample $times $outputs $t_after] - [sample $times $outputs $t_before]}]
+    return [list $drop $rise]
+}
+
+# largest distance from the line through the end points, over the output span between them
+proc measure::endpoint_nonlinearity {xs ys} {
+    set count [llength $xs]
+    if {$count < 3 || $count != [llength $ys]} {
+        error "measure: endpoint_nonlinearity needs three points or more, as many x as y"
+    }
+    set order [lsort -real -indices $xs]
+    set first [lindex $order 0]
+    set last [lindex $order end]
+    set x0 [lindex $xs $first]
+    set y0 [lindex $ys $first]
+    set x1 [lindex $xs $last]
+    set y1 [lindex $ys $last]
+    if {$x1 == $x0 || $y1 == $y0} {
+        error "measure: the end points do not span the transfer"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set line [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        set worst [expr {max($worst, abs($y - $line))}]
+    }
+    return [expr {$worst / abs($y1 - $y0)}]
+}
+
 # least-squares line; returns slope and intercept
 proc measure::slope_fit {xs ys} {
     set count [llength $xs]
@@ -246,25 +288,6 @@ proc measure::sigma {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
-# successive approximation over a linear trim: the output at code c is
-# offset - step * (c - 15.5); a decision is high while output + noise > 0
-# and then keeps the trial bit. noise is a command prefix returning one draw.
-proc measure::sar_search {offset step bits noise} {
-    if {$step <= 0} {
-        error "measure: sar_search needs a positive trim step"
-    }
-    set middle [expr {((1 << $bits) - 1) / 2.0}]
-    set code 0
-    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        set output [expr {$offset - $step * ($trial - $middle)}]
-        if {$output + [{*}$noise] > 0} {
-            set code $trial
-        }
-    }
-    return [list $code [expr {$offset - $step * ($code - $middle)}]]
-}
-
 # times where values pass level, rising (direction 1) or falling (-1),
 # interpolated between points
 proc measure::crossings {times values level direction} {
@@ -321,23 +344,46 @@ proc measure::gaussian {sigma} {
     return [expr {$sigma * sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
 }
 
-# one sample's calibration. low and high are OUTR minus OUTS at codes 15
-# and 16, trip the comparator's input difference where CMP turns high, so
-# its own offset is -trip. The search runs on the comparator-referred
-# output, which is what the loop nulls.
-proc measure::trim_figures {low high trip noise} {
+# trim step, range and the comparator-referred offset before the search, from the reads at
+# codes 15 and 16 and the comparator's trip point
+proc measure::trim_figures {low high trip} {
     set step [expr {$low - $high}]
     if {$step <= 0} {
         error "measure: code 16 does not lower the output below code 15 ($low, $high)"
     }
     set comparator [expr {-$trip}]
-    set before [expr {0.5 * ($low + $high) + $comparator}]
-    lassign [sar_search $before $step 5 $noise] code after
     return [dict create step $step half_range [expr {15.5 * $step}] \
-        comparator_offset $comparator offset_before $before code $code \
-        offset_after $after residual [expr {$after - $comparator}]]
+        comparator_offset $comparator offset_before [expr {0.5 * ($low + $high) + $comparator}]]
 }
 
+# rows of a calibration record: calibration index, final code and OUTR minus OUTS at that code
+proc measure::calibration_record {text} {
+    set rows {}
+    set header 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {*$finish called*} $line]} {
+            continue
+        }
+        if {$line eq "calibration code output_v"} {
+            incr header
+            continue
+        }
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]
+                || ![string is integer -strict [lindex $line 1]] || ![string is double -strict [lindex $line 2]]} {
+            error "measure: unreadable calibration record line: $line"
+        }
+        lassign $line index code output
+        if {$index != [llength $rows] || $code < 0 || $code > 31} {
+            error "measure: calibration record out of order or out of range: $line"
+        }
+        lappend rows [list $code $output]
+    }
+    if {$header != 1 || [llength $rows] == 0} {
+        error "measure: the calibration record has no header or no calibration"
+    }
+    return $rows
+}
 # trip point of a rising decision from a search's trials: the middle of
 # the gap between the highest level decided low and the lowest decided
 # high. Returns the trip and the width of that gap.

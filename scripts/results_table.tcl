@@ -152,8 +152,13 @@ if {[llength $argv] > 2} {
     foreach {bench log name label} {trim command.log column_offset_before_mv "column's own OUTR minus OUTS before the search"
             comparator post.log offset_mv "comparator's own offset (comparator testbench)"
             trim command.log offset_before_mv "comparator-referred offset before the search"
-            trim command.log offset_after_mv "comparator-referred offset after the search"
-            trim command.log residual_mv "OUTR minus OUTS after the search"} {
+            trim command.log offset_after_mv "comparator-referred offset after the search, N = 63"
+            trim command.log residual_mv "OUTR minus OUTS in the calibration read after the search, N = 63"
+            trim command.log normal_read_shift_mv "normal dark read against the calibration read at one code"
+            trim command.log adc_offset_n1_mv "normal dark read after calibration, N = 1"
+            trim command.log adc_offset_n3_mv "normal dark read after calibration, N = 3"
+            trim command.log adc_offset_n15_mv "normal dark read after calibration, N = 15"
+            trim command.log adc_offset_n63_mv "normal dark read after calibration, N = 63"} {
         set cells {}
         foreach corner $corners {
             set numbers {}

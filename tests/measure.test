@@ -127,6 +127,45 @@ test gain-flat {an input that does not move fails} -body {
     measure::step_gain {0 1 2} {0 1 1} {0.5 0.5 0.5} 0.5 1.5
 } -returnCodes error -match glob -result {*does not move*}
 
+test two-step-offset {a fixed 2.4 mV added to both steps leaves the gain at 16} -body {
+    set large [measure::step_change {0 1 2 3} {0.45 0.45 1.2524 1.2524} {0.5 0.5 0.45 0.45} 0.5 2.5]
+    set small [measure::step_change {0 1 2 3} {0.45 0.45 0.8524 0.8524} {0.5 0.5 0.475 0.475} 0.5 2.5]
+    list [near [measure::two_step_gain $large $small] 16.0 1e-9] [near [measure::step_gain {0 1 2 3} {0.45 0.45 1.2524 1.2524} {0.5 0.5 0.45 0.45} 0.5 2.5] 16.0 1e-3]
+} -result {1 0}
+
+test two-step-order {the steps in either order give the same gain} -body {
+    near [measure::two_step_gain {0.025 0.4024} {0.05 0.8024}] 16.0 1e-9
+} -result 1
+
+test two-step-half {a stage of gain 8 is not read as 16} -body {
+    near [measure::two_step_gain {0.05 0.4024} {0.025 0.2024}] 8.0 1e-9
+} -result 1
+
+test two-step-equal {two steps of one size fail} -body {
+    measure::two_step_gain {0.05 0.8} {0.05 0.8}
+} -returnCodes error -match glob -result {*differ in size*}
+
+# end-point nonlinearity
+test endpoint-straight {a straight transfer has none} -body {
+    near [measure::endpoint_nonlinearity {0 0.01 0.03 0.05} {0.002 0.132 0.392 0.652}] 0.0 1e-12
+} -result 1
+
+test endpoint-known {a middle point 6.5 mV low over a 650 mV span is 1%} -body {
+    near [measure::endpoint_nonlinearity {0 0.01 0.03 0.05} {0.002 0.132 0.3855 0.652}] 0.01 1e-9
+} -result 1
+
+test endpoint-order {points in reverse order give the same figure} -body {
+    near [measure::endpoint_nonlinearity {0.05 0.03 0.01 0} {0.652 0.3855 0.132 0.002}] 0.01 1e-9
+} -result 1
+
+test endpoint-short {two points fail} -body {
+    measure::endpoint_nonlinearity {0 0.05} {0 0.65}
+} -returnCodes error -match glob -result {*three points*}
+
+test endpoint-flat {end points at one output fail} -body {
+    measure::endpoint_nonlinearity {0 0.01 0.05} {0.1 0.2 0.1}
+} -returnCodes error -match glob -result {*do not span*}
+
 # slope fit
 test slope-known {slope and intercept of a line} -body {
     lassign [measure::slope_fit {0.0 0.01 0.02 0.04} {0.002 0.137 0.272 0.542}] slope intercept
@@ -217,28 +256,6 @@ test sigma-single {one value fails} -body {
     measure::sigma {1}
 } -returnCodes error -match glob -result {*two values*}
 
-# trim search
-proc quiet {} { return 0.0 }
-
-test sar-positive {a +10 mV offset lands on code 20} -body {
-    lassign [measure::sar_search 10e-3 2e-3 5 quiet] code residual
-    list $code [near $residual 1e-3 1e-12]
-} -result {20 1}
-
-test sar-negative {a -10 mV offset lands on code 10} -body {
-    lassign [measure::sar_search -10e-3 2e-3 5 quiet] code residual
-    list $code [near $residual 1e-3 1e-12]
-} -result {10 1}
-
-test sar-range {an offset beyond the range ends at code 0} -body {
-    lassign [measure::sar_search -40e-3 1e-3 5 quiet] code residual
-    list $code [near $residual -24.5e-3 1e-12]
-} -result {0 1}
-
-test sar-step {a trim step that is not positive fails} -body {
-    measure::sar_search 1e-3 0 5 quiet
-} -returnCodes error -match glob -result {*positive trim step}
-
 # crossings and averages
 test crossings-rising {rising crossings of a triangle wave} -body {
     set times {0 1 2 3 4}
@@ -266,38 +283,52 @@ test average-order {reversed limits fail} -body {
     measure::average {0 1 2} {0 1 2} 2 1
 } -returnCodes error -match glob -result {*t0 < t1}
 
-# calibration of one sample, 1.9 mV trim step
-proc silent {} {
-    return 0.0
-}
-
-test trim-comparator-only {a +3 mV comparator offset lands on the analog output as -3 mV} -body {
-    set figures [measure::trim_figures 0.00095 -0.00095 -0.003 silent]
-    list [near [dict get $figures offset_before] 0.003 1e-9] \
-        [near [dict get $figures residual] -0.003 0.0019] \
-        [expr {abs([dict get $figures offset_after]) <= 0.0019}]
-} -result {1 1 1}
-
-test trim-swapped-inputs {a comparator wired the other way flips the residual} -body {
-    set figures [measure::trim_figures 0.00095 -0.00095 0.003 silent]
-    list [near [dict get $figures offset_before] -0.003 1e-9] \
-        [near [dict get $figures residual] 0.003 0.0019]
+# one sample's figures before the search, 1.9 mV trim step
+test trim-comparator-only {a +3 mV comparator offset is a +3 mV comparator-referred offset} -body {
+    set figures [measure::trim_figures 0.00095 -0.00095 -0.003]
+    list [near [dict get $figures offset_before] 0.003 1e-9] [near [dict get $figures comparator_offset] 0.003 1e-9]
 } -result {1 1}
 
+test trim-swapped-inputs {a comparator wired the other way flips the sign} -body {
+    set figures [measure::trim_figures 0.00095 -0.00095 0.003]
+    near [dict get $figures offset_before] -0.003 1e-9
+} -result 1
+
 test trim-threshold-shift {a 5 mV shift of the trip point moves the pre-trim offset by 5 mV} -body {
-    set first [measure::trim_figures 0.0105 0.0086 0.0 silent]
-    set second [measure::trim_figures 0.0105 0.0086 -0.005 silent]
+    set first [measure::trim_figures 0.0105 0.0086 0.0]
+    set second [measure::trim_figures 0.0105 0.0086 -0.005]
     near [expr {[dict get $second offset_before] - [dict get $first offset_before]}] 0.005 1e-9
 } -result 1
 
 test trim-step-and-range {step and half range from two codes} -body {
-    set figures [measure::trim_figures 0.002 0.0001 0.0 silent]
+    set figures [measure::trim_figures 0.002 0.0001 0.0]
     list [near [dict get $figures step] 0.0019 1e-12] [near [dict get $figures half_range] 0.02945 1e-9]
 } -result {1 1}
 
 test trim-wrong-direction {a trim that raises the output with the code fails} -body {
-    measure::trim_figures 0.0 0.0019 0.0 silent
+    measure::trim_figures 0.0 0.0019 0.0
 } -returnCodes error -match glob -result {*does not lower*}
+
+# calibration records
+test record-rows {codes and outputs of two calibrations} -body {
+    measure::calibration_record "calibration code output_v\n0 23 -2.95e-03\n1 22 -2.49e-03\nbenches/cal_record.sv:58: \$finish called at 6360009000 (1ps)\n"
+} -result {{23 -2.95e-03} {22 -2.49e-03}}
+
+test record-empty {a record with no calibration fails} -body {
+    measure::calibration_record "calibration code output_v\n"
+} -returnCodes error -match glob -result {*no calibration*}
+
+test record-garbled {a line that is not index, code and output fails} -body {
+    measure::calibration_record "calibration code output_v\n0 23 nan-ish\n"
+} -returnCodes error -match glob -result {*unreadable*}
+
+test record-code-range {a code outside 0 to 31 fails} -body {
+    measure::calibration_record "calibration code output_v\n0 32 1e-3\n"
+} -returnCodes error -match glob -result {*out of range*}
+
+test record-no-header {a record without its header fails} -body {
+    measure::calibration_record "0 23 -2.95e-03\n"
+} -returnCodes error -match glob -result {*no header*}
 
 test gaussian-seeded {draws repeat with the seed and have about the right spread} -body {
     expr {srand(11)}

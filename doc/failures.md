@@ -77,3 +77,7 @@ The drawn cells failed their first checks in a few ways worth keeping. The kit's
 ## Extracted OTA gain below the schematic's
 
 The extracted ota_fc gives 0.4 to 2.5 dB less open-loop gain than its schematic. Its devices are drawn as unit fingers of other widths than the schematic's instances (the input pair as sixteen 5 um devices, the sinks as 8 um ones), and the kit's models are binned by finger width, so the two netlists use different parameter sets. The extracted netlist is the one that is signed off.
+
+## Dark level from the simulator's gmin
+
+In a normal dark read FD rose 0.33 mV and COL 0.27 mV between SHR and SHS at tt, which put the dark output at -2.5 to -3.8 mV and at +5.5 mV at ff, 85 C and 1.7 V, while FD held steady in the calibration reads. An operating point of the pixel with FD forced to VRST put 0.54 pA into FD through the reset pfet's drain junction. The same current flowed with the junction's area and perimeter set to zero, it scaled as 1 pA per volt of reverse bias (0.51 pA at 1.7 V, 0.57 pA at 1.9 V) and it vanished with the well tied to VRST, so it was ngspice's gmin of 1e-12 S across the junction and not the kit's junction model, which adds 0.01 pA at tt and about 0.05 pA at 85 C. The channel and trim testbenches now set gmin to 1e-15. The dark column drop is then 1 uV and the dark output -0.18 mV at tt and +0.19 mV at ss_cold (channel testbench, signoff sim, schematic with the first stage extracted).
