@@ -46,7 +46,7 @@ short-sinks:
 	$(MAKE) test-copy NAME=short_sinks BENCH=noise CORNERS=tt
 
 tolerance:
-	$(MAKE) test-copy NAME=half_reltol BENCH="stage1_step comparator trim channel" CORNERS=ff_hot
+	$(MAKE) test-copy NAME=half_reltol BENCH="stage1_step comparator trim channel model" CORNERS=ff_hot
 
 test-copy: rtl
 	rm -rf build/test_copy/$(NAME) && mkdir -p build/test_copy/$(NAME)/build

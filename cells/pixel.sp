@@ -1,7 +1,7 @@
 .subckt pixel FD COL RSTB SEL VRST VDD VSS
 
 * reset, pfet lvt so that a low RSTB ties FD hard to VRST at every corner
-XMR FD RSTB VRST VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; smallest lvt pfet, keeps FD capacitance low
+XMR FD RSTB VRST VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow lvt pfet for a small FD; at L 0.35 um its channel leaked 0.2 pA out of the floating FD at ff, 85 C and 1.7 V
 
 * follower and select
 XMF VDD FD SOURCE VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt and W 2 um keep COL at 0.43 V or more at ss_cold, 1.7 V; L 0.5 um for 1/f

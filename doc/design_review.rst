@@ -120,7 +120,7 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
    * - R22
      - medium
      - In a normal dark read FD rose 0.33 mV between SHR and SHS at tt while it held in calibration, so the dark level that calibration saw was not the one the column ADC gets.
-     - The current was ngspice's gmin (1e-12 S) across the reset pfet's drain junction, reverse biased by VDD - VRST: it did not change with junction area, scaled with the bias and vanished with the well at VRST. The channel and trim testbenches set gmin to 1e-15. What remains is real: at ff_hot the reset pfet leaks FD down by about 0.17 mV a read (dark output +1.3 mV), and a normal read sits about 0.5 mV below the calibration read at the same code at tt; about 0.3 mV of that is FD following a 25 uV drift of VRST through the calibration reads, which a floating FD does not see.
+     - The current was ngspice's gmin (1e-12 S) across the reset pfet's drain junction, reverse biased by VDD - VRST: it did not change with junction area, scaled with the bias and vanished with the well at VRST. The channel and trim testbenches set gmin to 1e-15. What remained was partly real: at ff, 85 C and 1.7 V the lvt reset pfet of L 0.35 um leaked 0.2 pA out of the floating FD through its channel (+8 mV of dark output), fixed with L 0.5 um (doc/failures.md); and a normal read sits about 0.5 mV below the calibration read at the same code at tt; about 0.3 mV of that is FD following a 25 uV drift of VRST through the calibration reads, which a floating FD does not see.
      - doc/failures.md, dark level from gmin. The trim testbench prints normal_read_shift_mv for each sample and adds it to the calibrated offset that the column ADC sees (adc_offset_n63_mv, project row calibrated_offset); the channel testbench prints dark_output_mv after calibration. Mean and sigma over the samples are in the datasheet.
    * - R23
      - medium

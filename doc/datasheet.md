@@ -1,8 +1,8 @@
 # tetra-readout datasheet
 
-tetra-readout is a self-calibrating column readout channel for low-light image sensors on SKY130. It reads a 3T pixel through a noise-cancelling chain of a first stage with a capacitive gain of 16 and a unity-gain second stage, and holds the reset and signal levels on two sample-and-hold capacitors for the column ADC. A 5-bit capacitor trim DAC at the first stage's summing node, set at power-up by a successive-approximation search, nulls each column's offset.
+tetra-readout is a self-calibrating column readout channel for low-light image sensors on SKY130. It reads a 3T pixel through a noise-cancelling chain of a first stage with a capacitive gain of 16 and a unity-gain second stage, and holds the reset and signal levels on two sample-and-hold capacitors for the column ADC. A 5-bit capacitor trim DAC at the first stage's summing node, set at power-up by a successive-approximation search whose steps each take the majority of N comparator decisions, nulls each column's offset. A real-number SystemVerilog model of the channel stands in for it in chip simulations.
 
-Every figure below comes from transistor-level simulation in ngspice. The first stage (stage1 with its C1 and C2 array, ota_fc and trim_dac) is drawn in Magic and simulated from its extracted layout (capacitance only); every other block is simulated from its schematic, with junction areas and estimated wire loads. The "netlist" column of the table says "schematic" wherever a testbench still holds a schematic block. The real-number model does not exist yet. Noise figures are estimates from .noise with correlated double sampling over 1.5 us and the sampled kT/C terms added, because ngspice has no periodic noise analysis.
+Each figure says what it was simulated on. Transistor figures come from ngspice with the first stage (stage1 with its C1 and C2 array, ota_fc and trim_dac) drawn in Magic and simulated from its extracted layout (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads; signoff calls these "on the schematic". Model figures come from model/channel_model.sv in Icarus, whose parameters the model and histogram testbenches take from transistor block runs at the same corner. Calibration statistics come from the model's search (cal_sar and the model) fed with each transistor mismatch sample's offsets and trim step. Noise figures are estimates from .noise with correlated double sampling over 1.5 us and the sampled kT/C terms added, because ngspice has no periodic noise analysis.
 
 ## Operating conditions
 
@@ -12,6 +12,7 @@ Every figure below comes from transistor-level simulation in ngspice. The first 
 | temperature | -20 to 85 C |
 | bias current IBIAS | 5 uA into the IBIAS port |
 | read cycle | 5 us (200,000 rows per second) |
+| full scale | 50 mV or more of column drop, about 0.75 V of OUTR minus OUTS |
 | corners judged | tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low) |
 
 ## Levels
@@ -21,9 +22,72 @@ Every figure below comes from transistor-level simulation in ngspice. The first 
 | VRST, 0.70 VDD | 1.190 | 1.260 | 1.330 |
 | VREF1, 0.25 VDD | 0.425 | 0.450 | 0.475 |
 | VCM2, 0.58 VDD | 0.986 | 1.044 | 1.102 |
-| VRST2, 0.75 VDD | 1.275 | 1.350 | 1.425 |
+| VRST2, 0.80 VDD | 1.360 | 1.440 | 1.520 |
 | VTL, VDD/640 (mV) | 2.66 | 2.81 | 2.97 |
 | VTH minus VTL, VDD/640 (mV) | 2.66 | 2.81 | 2.97 |
+
+VRST2 sets out2 in a dark read; out2 falls from it by the first stage's output step, so its 0.80 VDD keeps ota_5t and the buffer's sink in their ranges at full scale.
+
+## Ports of the channel
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V |
+| IBIAS | input | 5 uA reference current |
+| COL | inout | column line from the pixel array |
+| VRST | output | pixel reset level, 0.70 VDD |
+| PHI1, PHI2, PHI4, PHI4B, SHR, SHS, TRIM, AZ, LATCH | input | phases, active high |
+| CODE0 to CODE4 | input | trim code from cal_sar |
+| CMP | output | comparator decision, high when OUTR minus OUTS plus the comparator's own offset is positive |
+| OUTR, OUTS | output | held reset and signal levels, to the column ADC |
+
+The channel output is OUTR minus OUTS. It is zero with no light and rises with signal.
+
+## Ports of cal_sar
+
+| port | direction | function |
+|---|---|---|
+| CALCLK | input | one rising edge a search step, spanning N reads |
+| STROBE | input | one rising edge a read, while CMP is valid; counts one decision |
+| RST_N | input | asynchronous reset, active low |
+| CAL_START | input | starts the search at the next CALCLK edge |
+| CMP | input | comparator decision |
+| VOTE_PAIRS[5:0] | input | N = 2 VOTE_PAIRS + 1 decisions a step; 31 (N = 63) is the default, 0 gives one decision a step |
+| BYPASS | input | high at a CALCLK edge: CODE takes LOAD_CODE and DONE rises, whatever the search has reached |
+| LOAD_CODE[4:0] | input | code that the bypass loads |
+| CODE[4:0] | output | trim code to CODE0 to CODE4 of the channel |
+| DONE | output | high once the code is final or loaded |
+
+Every register is reset by RST_N. STROBE and CALCLK are separate clocks with no synchroniser between them, so the sequencer must keep 100 ns or more between a STROBE edge and a CALCLK edge; flow/cal_sar/constraint.sdc times the crossing at 10 ns.
+
+## Timing
+
+A read cycle is 5 us. All phases have 2 ns edges in the testbenches.
+
+| time (us) | edge |
+|---|---|
+| 0.00 | RSTB falls, PHI1 and PHI4 rise, PHI2, PHI4B and TRIM are low |
+| 0.50 | RSTB rises (held low through calibration) |
+| 1.10, 1.12 | PHI1 falls, PHI2 rises |
+| 1.50, 1.52 | PHI4 falls, PHI4B rises |
+| 1.60 to 2.00 | SHR and SHS high |
+| 1.60 to 1.98 | AZ high in calibration |
+| 2.10 | TRIM rises, photodiode charge arrives |
+| 2.90 to 3.50 | SHS high |
+| 3.60 | LATCH rises in calibration, CMP valid by 3.80 |
+| 3.90 | STROBE rises, cal_sar counts CMP |
+| 4.00 | CALCLK rises every N reads, cal_sar decides a step |
+
+RSTB rises at 0.50 us, 0.60 us before PHI1 falls, so that the reset feedthrough on FD has settled through C1 before stage 1 is released.
+
+SHS tracks together with SHR from 1.60 to 2.00 us, so both held levels start each read from the reset level. The comparator is clocked only through calibration and its check. It auto-zeroes while both held levels track the same buffer output, so its stored charge holds only its own offset, and AZ must fall at least 15 ns before SHR and SHS. Outside calibration AZ is held high and LATCH low, so the comparator never moves a held level that the column ADC reads.
+
+## Calibration sequence
+
+CAL_START is raised with RSTB held low, so FD is tied to VRST. The first calibration clock loads code 10000, and each following clock keeps the trial bit when the majority of the decisions counted since the previous clock is high, because a higher code lowers OUTR minus OUTS. DONE rises at the sixth clock, after 5 N + 1 reads (1.6 ms at N = 63). A calibration counts only when, after DONE, a read at the final code and a read at its neighbour give opposite decisions. The testbench wrapper benches/cal_check.sv makes those two reads. The transistor channel testbench runs N = 1, and the model carries the calibration statistics for larger N.
+
+The trim charge is (2 CODE - 31) Ct dV with dV = VDD/640, between two taps at the bottom of the bias string, which gives an output step of 0.44 to 0.47 mV and a half range of 6.9 to 7.4 mV over the corners and samples of the CI run (0.41 to 0.49 mV and 6.4 to 7.6 mV at the crossings). The comparator's own offset is stored, so the search nulls the column's own OUTR minus OUTS, which is what the column ADC digitises. With one read a decision the residual stays near one read's noise (about 1 mV at the output), so the default is N = 63, which keeps the offset of a normal dark read after calibration within 0.4 mV sigma (project row calibrated_offset). Below the comparator's residual offset and the quantisation, calibration cannot improve on the chain's own spread before it, which is smaller still; where that spread is enough, BYPASS holds a loaded code instead of searching.
+
 
 ## Figures by corner
 
@@ -57,71 +121,62 @@ Generated by scripts/results_table.tcl from the run in build/signoff/channel. Wh
 | trim_code_inside | count | 0 | 0 | 0 | schematic |
 <!-- end of figures -->
 
-## Crossings of the ranges
+## Transfer and linearity
 
-Each block's shortest testbench was also run once outside CI, with `make crossings` (each bench at each corner with `signoff sim mk/crossings.toml BENCH --corner CORNER --samples 0`), at three corners that combine the specification's ranges differently: ff transistors at 85 C on a 1.7 V supply with low resistors and capacitors, ss transistors at -20 C and 1.7 V with low resistors and capacitors, and ff transistors at 85 C and 1.9 V with high resistors and capacitors. The figures below are from the last such run, after the repairs, with stage1, ota_fc and trim_dac extracted and the other blocks from their schematics.
+The channel testbench reads dark, 150, 350 and 900 electrons (a 77 uV per electron FD) after calibration. The function rows take the fitted slope of OUTR minus OUTS against the column drop between SHR and SHS. The full-scale read takes 55 to 59 mV of column drop (row full_scale_reached), and the end-point nonlinearity is the largest distance of the four reads from the line through the dark and full-scale reads, over the full-scale output (row full_scale_nonlinearity, 1% or less). With VRST2 at 0.75 VDD that figure was 1.28% at ff_hot, where out2 fell below ota_5t's output range at full scale; at 0.80 VDD it is under 0.7% at every corner. The column sink keeps 0.1 V or more above its Vdsat at full scale (row sink_headroom), and a dark read straight after full scale stays within 0.4 mV of a later dark read (row dark_after_full_scale).
 
-| figure | ff, 85 C, 1.7 V | ss, -20 C, 1.7 V, passives low | ff, 85 C, 1.9 V, passives high |
-|---|---|---|---|
-| stage1_step gain | 16.018 | 16.032 | 16.025 |
-| stage1_step settle_error_mv | 0.185 | 0.049 | 0.398 |
-| ota1_loop margin, amplify and reset (deg) | 73.5, 68.9 | 72.4, 69.6 | 71.3, 74.4 |
-| ota2_loop margin, hold and reset (deg) | 71.6, 75.6 | 70.5, 72.9 | 70.8, 78.7 |
-| trim step and half range, nominal (mV) | 0.412, 6.38 | 0.422, 6.54 | 0.492, 7.62 |
-| trim column_offset_before_mv, nominal | 0.731 | 0.080 | 0.840 |
-| channel gain | 12.88 | 13.02 | 12.97 |
-| channel cal_clocks | 6 | 6 | 6 |
-| channel out1_dark_min_v | 0.408 | 0.407 | 0.455 |
-| channel held_move_mv | 0.025 | 0.012 | 0.028 |
-| channel supply_step_gate_uv | 0.60 | 2.29 | 2.99 |
-| channel dark_output_mv | 5.46 | -3.16 | -2.74 |
-| channel supply_ua | 100.0 | 98.7 | 100.1 |
+![transfer, model and transistors](transfer.png)
 
-No row is missed at these corners. The first such run found stage 1's reset phase ringing (doc/failures.md), which is fixed and held by the project row ota1_reset_phase_margin. The trim step stays at or below 0.5 mV at every corner and crossing, so the half range (6.4 to 7.6 mV) is below the 24 mV of the stretch row trim_half_range, which was sized for a comparator offset of 6 mV sigma. With the comparator's offset stored, the spread that the search sees is about 0.1 mV sigma, and the half range still covers its mean plus 4 sigma by a wide margin (goal trim_range_sigma). At ff transistors, 85 C and 1.7 V the dark output is +5.5 mV, where the other corners give -2.5 to -3.8 mV, because FD falls by about 0.57 mV between SHR and SHS of a dark read there (leakage of the floating FD at 85 C).
+![model minus transistors](transfer_error.png)
 
-An earlier run of the channel testbench at reltol=1e-4 missed supply_step at ff, 85 C and 1.7 V with 21 uV, because FD's drift differed by 0.03 mV from one dark read to the next; at reltol=1e-5 the drift repeats within 3 uV and the figure is 0.6 uV.
+## Stage 1
 
-## Simulator tolerance
+Stage 1's closed-loop gain is the slope between a 50 mV and a 25 mV column drop in one testbench, so the fixed step that charge injection leaves on out1 at the PHI2 edge is not counted as gain. One 0.8 V step alone reads about 0.5% higher. The settling row takes the full step at ss_cold.
 
-The channel, trim and comparator testbenches run at reltol=1e-5 and stage1_step at 1e-4. `make tolerance` runs a test copy with every one of those tolerances halved (tests/cases/half_reltol.patch) at ff_hot, where the default tolerance first misled, and its figures were compared with the CI run of commit b3a4e08 at the same corner and samples (schematic with stage1, ota_fc and trim_dac extracted).
-
-| testbench | figure | largest change | against |
-|---|---|---|---|
-| stage1_step | gain, settle_error_mv | 0.0021 V/V, 0.5 uV | a separate run at the normal tolerance |
-| comparator, 20 samples | offset_mv | 7.3 uV | sigma 70.6 uV, limit 300 uV, search resolution 10 uV |
-| trim, 20 samples | column_offset_before_mv, offset_before_mv | 11.6 uV | sigma 183 to 189 uV |
-| trim, 20 samples | offset_after_mv, residual_mv | 48 uV | sigma 0.99 to 1.02 mV |
-| trim, 20 samples | step_mv, half_range_mv | 17 uV, 0.26 mV | half range 6.9 to 7.3 mV |
-| channel | every output, gain and dark figure | 10 uV or less | |
-| channel | supply_step_gate_uv | 0.06 uV | 3.43 uV, limit 10 uV |
-
-No code or decision changed. The trim step, and with it the half range, moves by up to 3.6%, which is more than their small spread over the samples but about a hundredth of the half range's stretch bound. The residual after the search moves by less than a twentieth of its spread.
+![stage 1 step at ss_cold](stage1_step_ss_cold.png)
 
 ## Read noise
 
 The noise testbench drives the follower gate directly, so the photodiode's reset kT/C is excluded. It refers the first stage's output noise to the follower gate by the chain's own mid-band gain (13.4 at tt), weights it by the double-sampling response over SHR to SHS, and adds the held kT/C of stage 2 and of the two sample-and-holds. The column sink's gate is sampled during PHI1 and held through the read, so the noise of its mirror and of the bias cell is frozen and cancels.
 
+![noise spectrum](noise_spectrum.png)
+
 ## Calibration
 
-The search uses six calibration clocks. A calibration counts only when a read at the final code and a read at its neighbour code give opposite decisions. The trim step is VDD/640 on each unit, which gives an output step of 0.44 to 0.47 mV over the corners and samples of the CI run and 0.41 to 0.49 mV at the crossings, and the half range is 15.5 steps, 6.9 to 7.4 mV.
+The search uses six calibration clocks. A calibration counts only when a read at the final code and a read at its neighbour code give opposite decisions. The trim step is VDD/640 on each unit, which gives an output step of 0.40 to 0.49 mV over the corners, samples and crossings, and the half range is 15.5 steps.
 
-The comparator stores its own offset. During AZ (1.60 to 1.98 us of a calibration read) SHR and SHS both track the buffer output, so the followers, both preamplifier stages and the latch see one level, and each stage's offset is stored on its output capacitors. Afterwards the comparator sees the later change of OUTR minus OUTS, which is what the column ADC digitises. Outside calibration AZ is held high and LATCH low. With AZ high, a 0.8 V step on OUTS moves the held OUTR by up to 0.8 mV for about 2 ns through the comparator's first-stage tail, and it settles back to within 2 uV (comparator testbench variant, schematic, tt and ff_hot). The transient happens while SHS tracks, so the levels that the column ADC reads after 3.50 us are not affected.
+The comparator stores its own offset. During AZ (1.60 to 1.98 us of a calibration read) SHR and SHS both track the buffer output, so the followers, both preamplifier stages and the latch see one level, and each stage's offset is stored on its output capacitors. Afterwards the comparator sees the later change of OUTR minus OUTS, which is what the column ADC digitises. Outside calibration AZ is held high and LATCH low.
 
-The trim testbench takes the output at codes 15 and 16 of each mismatch sample, finds the comparator's trip point by a bisection with the comparator auto-zeroed and latched as in calibration, to 10 uV, and runs the search on those figures with seeded decision noise of 1.5 mV rms, the chain's noise budget at the output. Each step of the search takes one read, so the residual after calibration is set by that decision noise, not by the column's own spread. Below the comparator's floor the calibration cannot improve on the column's own spread; the spread of the column before the search and the residual after it are given side by side below.
+The trim testbench takes, for each of 20 mismatch samples at each corner, the output at codes 15 and 16 in calibration reads, a normal dark read at code 16, and the comparator's trip point by a bisection with the comparator auto-zeroed and latched as in calibration, to 10 uV. It runs the read-noise testbench on the same sample to size the noise of one read at OUTR minus OUTS (0.97 mV at tt). cal_sar and the model's column then calibrate with those figures, once for each N of 1, 3, 15 and 63. The figure that the column ADC sees is OUTR minus OUTS of a normal dark read after calibration: the search's residual in the calibration read plus the normal read's shift against it. The project row calibrated_offset holds its sigma at N = 63 to 0.4 mV at every corner.
+
+Calibration cannot improve on the chain's own spread before it. Its floor is set by the quantisation (LSB over root 12, about 0.13 mV), the comparator's residual offset and the decision noise over root N, and the column's own spread at mid code (first line below) already lies under that floor at every corner. The search earns its place against the mean offset and against columns whose spread is larger than these samples show; where it is not wanted, BYPASS holds a loaded code.
 
 <!-- calibration -->
-Generated by scripts/results_table.tcl from the samples of the run in build/signoff/channel. Each cell is the mean and the sigma over the 20 mismatch samples at that corner, in mV.
-
-| figure | printed as | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| column's own OUTR minus OUTS before the search | trim.column_offset_before_mv | 0.496 / 0.114 | 0.089 / 0.063 | 0.906 / 0.189 |
-| comparator's own offset (comparator testbench) | comparator.offset_mv | 0.006 / 0.045 | 0.003 / 0.033 | 0.007 / 0.071 |
-| comparator-referred offset before the search | trim.offset_before_mv | 0.493 / 0.121 | 0.086 / 0.081 | 0.902 / 0.183 |
-| comparator-referred offset after the search | trim.offset_after_mv | 0.237 / 1.097 | 0.130 / 1.249 | 0.379 / 0.993 |
-| OUTR minus OUTS after the search | trim.residual_mv | 0.241 / 1.105 | 0.134 / 1.257 | 0.383 / 1.018 |
 <!-- end of calibration -->
 
-In a normal read the pixel's FD floats from 0.50 us. In the whole-channel testbench at tt, FD rises by about 0.3 mV between SHR and SHS of the dark read, which gives about -3 mV of dark output after calibration; calibration runs with RSTB held low and does not see it. Leakage into the floating FD is the likely cause, but it has not been isolated. The figure is systematic and is removed with the dark level.
+![offset after calibration against N](calibration_n.png)
+
+## Dark level
+
+An early channel testbench put the dark output at -2.5 to -3.8 mV, and +5.5 mV at ff, 85 C and 1.7 V. Most of it was ngspice's gmin (1e-12 S) across the reset pfet's drain junction, which charged the 2 fF floating FD by 0.5 pA; the channel, trim and model testbenches set gmin to 1e-15 (doc/failures.md). The rest was real. At ff, 85 C and 1.7 V the reset pfet, with its gate only 0.3 VDD above VRST, leaked 0.2 pA out of the floating FD through its channel at L 0.35 um, which gave +8 mV of dark output; at L 0.5 um the normal read there is within 0.3 mV of the calibration read. The normal read also differs from the calibration read because FD follows VRST through the calibration reads, where VRST drifts by about 25 uV between SHR and SHS; the trim testbench prints this shift (normal_read_shift_mv) for each sample, and the calibration table above gives its mean and sigma.
+
+## Real-number model
+
+model/channel_model.sv takes one read at each rising edge of READ:
+
+    out1 step  = G1 (1 - e_settle) (column step + dark step) + out1 offset
+    OUTR - OUTS = T_buffer(T_stage2(out1 step)) - T_buffer(T_stage2(out1 offset)) + column offset - trim step (CODE - 15.5) + n_read
+    CMP = (OUTR - OUTS + comparator offset + n_decision > 0)
+
+G1 and e_settle are stage 1's two-step gain and its settling error at SHS from a stage-1 testbench with the trim DAC and stage 2 as load; T_stage2 and T_buffer are tables of stage 2's and the buffer's transfers from a sweep of out1 over -0.1 to 1.0 V; the trim step and column offset come from zero-step runs at codes 15 and 16; the dark step is the follower gain times FD's drift in a normal read of the pixel with its column source; n_read is Gaussian with the read noise from .noise referred to the output. No parameter comes from a whole-channel run. The model testbench then compares the model with the transistor channel over an eight-step ramp at code 16 from dark to about 0.75 V (model_agreement, 3 mV at most at tt), and prints the transistor ramp's own nonlinearity beside it. The planted fault trim_bits_reversed wires the code lines to the trim DAC in reverse order inside the channel, which no block run sees, and fails the row.
+
+The histogram testbench reads 100,000 times a 77 uV per electron pixel with Poisson arrivals of mean 2 electrons through the model, converts each output to electrons with the model's own gain, and subtracts the model's dark level. Its mean and variance are compared with the Poisson-plus-Gaussian prediction (mean 2, variance 2 plus the read noise in electrons squared), rows photon_histogram_mean and photon_histogram_variance. Without the dark subtraction the mean is off by about 3.6%.
+
+![histogram against its prediction](histogram.png)
+
+## Logic
+
+cal_sar is synthesised and routed on sky130hd by benches/sar_flow.tcl through OpenROAD-flow-scripts (flow/cal_sar), with CALCLK and STROBE both timed at 50 ns and the crossing between them at 10 ns, far tighter than the 5 us read. The script times the routed design at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners one at a time with a 5% derate, and the logic rows hold setup and hold slack at zero or more and the router's violations at zero. benches/sar_bench.sv checks cal_sar around the model in Icarus: offsets across the trim range in both signs, at the ends, on and between code boundaries, with one decision a step and with a majority of 15 under read noise, and the bypass; its reset test counts any unknown CODE or DONE after reset. The planted fault vote_threshold takes the majority at ties and fails logic_bench.
 
 ## Supply rejection
 

@@ -81,3 +81,7 @@ The extracted ota_fc gives 0.4 to 2.5 dB less open-loop gain than its schematic.
 ## Dark level from the simulator's gmin
 
 In a normal dark read FD rose 0.33 mV and COL 0.27 mV between SHR and SHS at tt, which put the dark output at -2.5 to -3.8 mV and at +5.5 mV at ff, 85 C and 1.7 V, while FD held steady in the calibration reads. An operating point of the pixel with FD forced to VRST put 0.54 pA into FD through the reset pfet's drain junction. The same current flowed with the junction's area and perimeter set to zero, it scaled as 1 pA per volt of reverse bias (0.51 pA at 1.7 V, 0.57 pA at 1.9 V) and it vanished with the well tied to VRST, so it was ngspice's gmin of 1e-12 S across the junction and not the kit's junction model, which adds 0.01 pA at tt and about 0.05 pA at 85 C. The channel and trim testbenches now set gmin to 1e-15. The dark column drop is then 1 uV and the dark output -0.18 mV at tt and +0.19 mV at ss_cold (channel testbench, signoff sim, schematic with the first stage extracted).
+
+## Reset pfet leakage at ff, 85 C and 1.7 V
+
+With gmin lowered, the crossing of ff transistors at 85 C and 1.7 V still gave a normal dark read 7.95 mV above the calibration read at the same code (trim testbench, nominal sample). RSTB's high level is VDD, only 0.3 VDD above VRST, and the lvt reset pfet of L 0.35 um leaked 0.2 pA out of the floating FD through its channel there, while at L 0.5 um the same operating point gave no channel current above the junction's 0.05 pA (pixel testbench, FD 50 mV above VRST). The reset pfet is now L 0.5 um; its width, and so FD's capacitance, is unchanged, and its on-resistance at ss_cold stays near 30 kOhm. The normal read at that crossing now sits 0.22 mV below the calibration read, and the dark output at ff_hot is -0.69 mV (channel testbench, signoff sim).
