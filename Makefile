@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test channel signoff clean crossings threshold-shift short-sinks tolerance test-copy
+.PHONY: all check test channel signoff clean crossings threshold-shift short-sinks tolerance model-gain-error test-copy
 
 all: rtl layout
 
@@ -39,11 +39,15 @@ crossings: rtl
 # threshold-shift: a +1 mV comparator threshold, calibration must still count
 # short-sinks: 1 um column and folding sinks, their 1/f noise in the read noise
 # tolerance: reltol halved in every transient testbench, whose figures must not move
+# model-gain-error: the model's first-stage gain 1% high, which model_agreement must catch
 threshold-shift:
 	$(MAKE) test-copy NAME=comparator_threshold_shift BENCH=channel CORNERS="tt ss_cold ff_hot"
 
 short-sinks:
 	$(MAKE) test-copy NAME=short_sinks BENCH=noise CORNERS=tt
+
+model-gain-error:
+	$(MAKE) test-copy NAME=model_gain_error BENCH=model CORNERS=tt
 
 tolerance:
 	$(MAKE) test-copy NAME=half_reltol BENCH="stage1_step comparator trim channel model" CORNERS=ff_hot

@@ -111,7 +111,7 @@ proc blocks::stage1 {folder} {
     set text [preamble "first stage, column steps and trim codes" {PHI1 PHI2 PHI4 PHI4B TRIM}]
     append text "
 .param drop=0 c0=0 c1=0 c2=0 c3=0 c4=1
-.param column={0.70*vdd - 0.65} ; COL at reset in the channel, about 0.61 V at 1.8 V
+.param column={0.65*vdd - 0.65} ; COL at reset in the channel, about 0.52 V at 1.8 V
 
 XBIAS IBIAS IB_COL IB_OTA1 IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
 

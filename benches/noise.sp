@@ -10,7 +10,7 @@ IBIAS VDD IBIAS 5u
 RBIAS VDD IBIAS 100meg
 
 * follower gate, reset level
-VFD FD 0 dc {0.70*vdd} ac 1
+VFD FD 0 dc {0.65*vdd} ac 1
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
 CCOL COL 0 1p ; column line and the other pixels on it, an estimate
 
@@ -30,10 +30,12 @@ Cw_out2 OUT2 VSS 10f
 Cw_buf BUF VSS 10f
 
 * fixtures
-RX1 X1 OUT1 1e12 noisy=0
-RX2 X2 OUT2 1e12 noisy=0
-RREF REF1 VREF1 1e12 noisy=0
-RREF2 REF2 VCM2 1e12 noisy=0
+* 1 GOhm, because at 85 C the switches' junction leakage through 1 TOhm pulled REF1 to ground in
+* some mismatch samples; their corners lie below 10 kHz, where the double sampling passes no noise
+RX1 X1 OUT1 1e9 noisy=0
+RX2 X2 OUT2 1e9 noisy=0
+RREF REF1 VREF1 1e9 noisy=0
+RREF2 REF2 VCM2 1e9 noisy=0
 * the sink's gate is held through the read; this stands in for the sample taken in phi1
 RHOLD xsink.gate IB_COL 1e9 noisy=0
 

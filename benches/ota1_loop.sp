@@ -8,7 +8,7 @@ RBIAS VDD IBIAS 100meg
 XBIAS IBIAS IB_COL IBN IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
 
 * pixel with its gate floating, as after RSTB rises
-VFD FD_SOURCE VSS {0.70*vdd + 0.055}
+VFD FD_SOURCE VSS {0.65*vdd + 0.055}
 RFD FD_SOURCE FD 1e12
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
 VRSTB RSTB VSS {vdd}

@@ -13,7 +13,7 @@ XBIAS ibias ib_col ibn ib_ota2 ib_buf ib_cmp vrst vref1 vcm2 vrst2 vtl vth vdd v
 
 * column line, a 50 mV drop for the 0.8 V step and a 25 mV drop for the gain's second point
 .param drop=0.05
-VCOL col_source 0 PWL(0 {0.70*vdd - 0.76} 1.12u {0.70*vdd - 0.76} 1.122u {0.70*vdd - 0.76 - drop})
+VCOL col_source 0 PWL(0 {0.65*vdd - 0.76} 1.12u {0.65*vdd - 0.76} 1.122u {0.65*vdd - 0.76 - drop})
 RCOL col_source col 10k ; pixel follower output resistance
 CCOL col vss 1p ; other pixels on the column line, estimated
 

@@ -6,14 +6,9 @@ set vdd $env(SIGNOFF_VDD)
 # a nominal run has no seed and no mismatch
 set seed [expr {$env(SIGNOFF_SEED) eq "" ? 0 : $env(SIGNOFF_SEED)}]
 
-# trip search: bisection on the forced input difference, one auto-zero and one latch a trial
-set search_low -1e-3
-set search_high 1e-3
-set resolution 10e-6
-
 set deck [file join $folder trim.sp]
 set handle [open $deck w]
-puts $handle "tetra-readout trim: two calibration reads and the comparator's trip point
+puts $handle "tetra-readout trim: calibration reads at codes 15 and 16 and a normal read
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root cells channel.sp]
@@ -23,8 +18,7 @@ puts $handle "tetra-readout trim: two calibration reads and the comparator's tri
 * gmin across the reset pfet's drain junction would charge the floating FD of the normal read
 .options gmin=1e-15
 
-.param c0=1 c1=1 c2=1 c3=1 c4=0 run=1 rforce=1e12 level=0 shift=0 normal=0
-.param vcm=\{0.8*vdd-0.25\}
+.param c0=1 c1=1 c2=1 c3=1 c4=0 normal=0
 
 VDD VDD 0 \{vdd\}
 VSS VSS 0 0
@@ -53,17 +47,17 @@ RC2 C2_S CODE2 1k
 RC3 C3_S CODE3 1k
 RC4 C4_S CODE4 1k
 
-* clocks of one read; run=0 parks the sampling switches for the trip search
-VPHI1 PHI1_S 0 PULSE(\{vdd*run\} 0 1.098u 2n 2n 3.898u 5u)
-VPHI2 PHI2_S 0 PULSE(0 \{vdd*run\} 1.12u 2n 2n 3.858u 5u)
-VPHI4 PHI4_S 0 PULSE(\{vdd*run\} 0 1.498u 2n 2n 3.498u 5u)
-VPHI4B PHI4B_S 0 PULSE(0 \{vdd*run\} 1.52u 2n 2n 3.458u 5u)
-VSHR SHR_S 0 PULSE(0 \{vdd*run\} 1.6u 2n 2n 0.398u 5u)
-VSHS SHS_S 0 PWL(0 0 1.6u 0 1.602u \{vdd*run\} 2u \{vdd*run\} 2.002u 0 2.9u 0 2.902u \{vdd*run\} 3.5u \{vdd*run\} 3.502u 0)
-VTRIM TRIM_S 0 PULSE(0 \{vdd*run\} 2.1u 2n 2n 2.858u 5u)
-* the comparator auto-zeroes while both held levels track, as in calibration, and latches only in the trip search
-VAZ AZ_S 0 PWL(0 \{vdd\} \{1.98u - shift\} \{vdd\} \{1.982u - shift\} 0)
-VLATCH LATCH_S 0 PWL(0 0 \{3.6u - shift\} 0 \{3.602u - shift\} \{vdd*(1-run)\})
+* clocks of one read
+VPHI1 PHI1_S 0 PULSE(\{vdd\} 0 1.098u 2n 2n 3.898u 5u)
+VPHI2 PHI2_S 0 PULSE(0 \{vdd\} 1.12u 2n 2n 3.858u 5u)
+VPHI4 PHI4_S 0 PULSE(\{vdd\} 0 1.498u 2n 2n 3.498u 5u)
+VPHI4B PHI4B_S 0 PULSE(0 \{vdd\} 1.52u 2n 2n 3.458u 5u)
+VSHR SHR_S 0 PULSE(0 \{vdd\} 1.6u 2n 2n 0.398u 5u)
+VSHS SHS_S 0 PWL(0 0 1.6u 0 1.602u \{vdd\} 2u \{vdd\} 2.002u 0 2.9u 0 2.902u \{vdd\} 3.5u \{vdd\} 3.502u 0)
+VTRIM TRIM_S 0 PULSE(0 \{vdd\} 2.1u 2n 2n 2.858u 5u)
+* the comparator auto-zeroes while both held levels track, as in calibration, and does not latch
+VAZ AZ_S 0 PWL(0 \{vdd\} 1.98u \{vdd\} 1.982u 0)
+VLATCH LATCH_S 0 0
 RPHI1 PHI1_S PHI1 1k
 RPHI2 PHI2_S PHI2 1k
 RPHI4 PHI4_S PHI4 1k
@@ -74,21 +68,13 @@ RTRIM TRIM_S TRIM 1k
 RLATCH LATCH_S LATCH 1k
 RAZ AZ_S AZ 1k
 
-* forcing the held levels for the trip search, open in the reads
-* both start at one level through the auto-zero, then part by the trial level
-VCM FCM 0 \{vcm\}
-VFP FP FCM PWL(0 0 \{2.1u - shift\} 0 \{2.102u - shift\} \{level/2\})
-VFN FN FCM PWL(0 0 \{2.1u - shift\} 0 \{2.102u - shift\} \{-level/2\})
-RFP FP OUTR \{rforce\}
-RFN FN OUTS \{rforce\}
-
 * the comparator's output hold stage can rest at its midpoint in the operating point, so it starts low
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.q_n)=\{vdd\}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outr) v(outs) v(cmp)
+save v(outr) v(outs)
 tran 2n 3.56u
 wrdata read15.txt v(outr) v(outs)
 alterparam c0=0
@@ -103,51 +89,6 @@ alterparam normal=1
 reset
 tran 2n 3.56u
 wrdata normal16.txt v(outr) v(outs)
-alterparam normal=0
-* the search starts 1.5 us into the read cycle, with the auto-zero already under way
-alterparam run=0
-alterparam rforce=100
-alterparam shift=1.5u
-* the search's own vectors live in the const plot, which every later run can see
-setplot const
-echo \"level difference output\" > trials.txt
-let low = [format %g $search_low]
-let high = [format %g $search_high]
-let trial = 0
-let done = 0
-while done = 0
-  if trial = 0
-    let level = low
-  else
-    if trial = 1
-      let level = high
-    else
-      let level = (low + high) / 2
-    end
-  end
-  alterparam level = $&level
-  reset
-  tran 1n 2.4u 0 1n
-  let inputs = v(outr) - v(outs)
-  meas tran stored find inputs at=0.49u
-  meas tran held find inputs at=2.09u
-  meas tran output find v(cmp) at=2.3u
-  let difference = held - stored
-  echo \"$&level $&difference $&output\" >> trials.txt
-  if trial > 1
-    if output > [format %g [expr {0.5 * $vdd}]]
-      let high = level
-    else
-      let low = level
-    end
-  end
-  let trial = trial + 1
-  if trial > 1
-    if high - low < [format %g $resolution]
-      let done = 1
-    end
-  end
-end
 .endc
 .end
 "
@@ -158,32 +99,46 @@ if {[catch {exec ngspice -b trim.sp -o trim.log 2>@1} message]} {
     error "trim: ngspice failed: $message"
 }
 
-# the chain's noise at OUTR minus OUTS from the read-noise testbench on this sample, which sizes
-# the decision noise of the search on the model
-set noise_folder [file join $folder noise]
-file mkdir $noise_folder
-set source [open [file join $root benches noise.sp]]
-set body [read $source]
-close $source
-set handle [open [file join $noise_folder noise.sp] w]
-puts $handle "tetra-readout trim: read noise of this sample
+# one of the project's testbench decks on this sample, in a folder of its own, and its post's figures
+proc run_testbench {name post arguments} {
+    global env root folder
+    set work [file join $folder $name]
+    file mkdir $work
+    set source [open [file join $root benches $name.sp]]
+    set body [read $source]
+    close $source
+    set handle [open [file join $work $name.sp] w]
+    puts $handle "tetra-readout trim: $name testbench on this sample
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 [join [lrange [split $body \n] 1 end] \n]"
-close $handle
-cd $noise_folder
-if {[catch {exec ngspice -b noise.sp -o noise.log 2>@1} message]} {
-    error "trim: ngspice failed in the noise testbench: $message"
+    close $handle
+    cd $work
+    if {[catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]} {
+        error "trim: ngspice failed in the $name testbench: $message"
+    }
+    set env(SIGNOFF_DIR) $work
+    set status [catch {exec tclsh [file join $root benches $post] {*}$arguments} figures]
+    set env(SIGNOFF_DIR) $folder
+    cd $folder
+    if {$status} {
+        error "trim: the $name testbench's post failed: $figures"
+    }
+    return $figures
 }
-set env(SIGNOFF_DIR) $noise_folder
-set noise_figures [exec tclsh [file join $root benches noise_post.tcl] 1.5e-6 200e-15 0.5e-12]
-set env(SIGNOFF_DIR) $folder
-cd $folder
-if {![regexp -line {^output_noise_uv = ([0-9.eE+-]+)$} $noise_figures -> output_noise_uv]} {
-    error "trim: the noise testbench printed no output_noise_uv"
+
+proc figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error "trim: no $name in\n$text"
+    }
+    return $value
 }
-set decision_noise [expr {1e-6 * $output_noise_uv}]
-file delete [file join $noise_folder noise.txt]
+
+# the comparator's trip point from its own testbench, and the chain's noise at OUTR minus OUTS from
+# the read-noise testbench, which sizes the decision noise of the search on the model
+set comparator_offset [expr {1e-3 * [figure [run_testbench comparator comparator_post.tcl {}] offset_mv]}]
+set decision_noise [expr {1e-6 * [figure [run_testbench noise noise_post.tcl {1.5e-6 200e-15 0.5e-12}] output_noise_uv]}]
+file delete [file join $folder noise noise.txt]
 puts "decision_noise_mv = [format %.4f [expr {1e3 * $decision_noise}]]"
 
 proc level_at {path t} {
@@ -204,10 +159,7 @@ set normal [level_at [file join $folder normal16.txt] 3.55e-6]
 set shift [expr {$normal - $high}]
 puts "normal_read_shift_mv = [format %.4f [expr {1e3 * $shift}]]"
 
-# trip point from the search's trials, on the difference that the comparator holds
-set trip [measure::search_trip [file join $folder trials.txt] $vdd 20e-6]
-
-set figures [measure::trim_figures $low $high $trip]
+set figures [measure::trim_figures $low $high [expr {-$comparator_offset}]]
 set column [expr {0.5 * ($low + $high)}]
 set step [dict get $figures step]
 set comparator [dict get $figures comparator_offset]

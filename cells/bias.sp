@@ -54,8 +54,8 @@ XR2G VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
 XR2H VTH VTL VSS sky130_fd_pr__res_high_po_0p35 l=4.70 ; unit
 XR3A vth_upper VTH VSS sky130_fd_pr__res_high_po_0p35 l=134.72 ; 135 kohm
 XR3B VCM2 vth_upper VSS sky130_fd_pr__res_high_po_0p35 l=124.24 ; 124.6 kohm, to 0.58 VDD
-XR4 VRST VCM2 VSS sky130_fd_pr__res_high_po_0p35 l=53.31 ; 54 kohm, to 0.70 VDD
-XR5 VDD VRST VSS sky130_fd_pr__res_high_po_0p35 l=134.72 ; 135 kohm
+XR4 VRST VCM2 VSS sky130_fd_pr__res_high_po_0p35 l=30.70 ; 31.5 kohm, to 0.65 VDD
+XR5 VDD VRST VSS sky130_fd_pr__res_high_po_0p35 l=157.34 ; 157.5 kohm, so the reset pfet is held off by 0.35 VDD over a floating FD
 
 * vref1
 XS1 VREF1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=225.18 ; 225 kohm unit, 2 uA in four units

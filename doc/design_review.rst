@@ -75,8 +75,8 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
    * - R13
      - medium
      - COL at full scale fell to 0.16 to 0.20 V at ss_cold and 1.7 V.
-     - pfet reset with VRST = 0.70 VDD; the pixel follower is an LVT device of W 2 um.
-     - operating point at ss_cold, run outside CI: COL 0.435 V at reset. The channel testbench at ss_cold put COL at 0.456 V at SHS of the 600 e- read. The channel testbench prints the sink's Vds minus Vdsat at the end of SHS in the full-scale read (project row sink_headroom, 0.1 V or more at every corner; 0.35 V at ss_cold).
+     - pfet reset with VRST = 0.70 VDD (0.65 VDD since R22); the pixel follower is an LVT device of W 2 um.
+     - operating point at ss_cold, run outside CI: COL 0.435 V at reset. The channel testbench at ss_cold put COL at 0.456 V at SHS of the 600 e- read. The channel testbench prints the sink's Vds minus Vdsat at the end of SHS in the full-scale read (project row sink_headroom, 0.1 V or more at every corner). VRST is 0.65 VDD since R22, which puts COL at 0.37 V at full scale at ss_cold, 0.29 V above the sink's Vdsat.
    * - R14
      - high
      - Stage 1 released 0.1 us after RSTB rose would freeze part of the reset feedthrough on C1, so a dark read after calibration would drive out1 below the OTA's range.
@@ -120,7 +120,7 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
    * - R22
      - medium
      - In a normal dark read FD rose 0.33 mV between SHR and SHS at tt while it held in calibration, so the dark level that calibration saw was not the one the column ADC gets.
-     - The current was ngspice's gmin (1e-12 S) across the reset pfet's drain junction, reverse biased by VDD - VRST: it did not change with junction area, scaled with the bias and vanished with the well at VRST. The channel and trim testbenches set gmin to 1e-15. What remained was partly real: at ff, 85 C and 1.7 V the lvt reset pfet of L 0.35 um leaked 0.2 pA out of the floating FD through its channel (+8 mV of dark output), fixed with L 0.5 um (doc/failures.md); and a normal read sits about 0.5 mV below the calibration read at the same code at tt; about 0.3 mV of that is FD following a 25 uV drift of VRST through the calibration reads, which a floating FD does not see.
+     - The current was ngspice's gmin (1e-12 S) across the reset pfet's drain junction, reverse biased by VDD - VRST: it did not change with junction area, scaled with the bias and vanished with the well at VRST. The channel and trim testbenches set gmin to 1e-15. What remained was partly real: at 85 C the lvt reset pfet, held off by only 0.3 VDD, leaked from the floating FD through its channel by an amount that mismatch spread from column to column (+8 mV of dark output at ff, 85 C and 1.7 V with L 0.35 um). The pfet is now L 0.5 um and VRST 0.65 VDD (doc/failures.md); and a normal read sits about 0.5 mV below the calibration read at the same code at tt; about 0.3 mV of that is FD following a 25 uV drift of VRST through the calibration reads, which a floating FD does not see.
      - doc/failures.md, dark level from gmin. The trim testbench prints normal_read_shift_mv for each sample and adds it to the calibrated offset that the column ADC sees (adc_offset_n63_mv, project row calibrated_offset); the channel testbench prints dark_output_mv after calibration. Mean and sigma over the samples are in the datasheet.
    * - R23
      - medium

@@ -19,14 +19,14 @@ Each figure says what it was simulated on. Transistor figures come from ngspice 
 
 | node | 1.7 V | 1.8 V | 1.9 V |
 |---|---|---|---|
-| VRST, 0.70 VDD | 1.190 | 1.260 | 1.330 |
+| VRST, 0.65 VDD | 1.105 | 1.170 | 1.235 |
 | VREF1, 0.25 VDD | 0.425 | 0.450 | 0.475 |
 | VCM2, 0.58 VDD | 0.986 | 1.044 | 1.102 |
 | VRST2, 0.80 VDD | 1.360 | 1.440 | 1.520 |
 | VTL, VDD/640 (mV) | 2.66 | 2.81 | 2.97 |
 | VTH minus VTL, VDD/640 (mV) | 2.66 | 2.81 | 2.97 |
 
-VRST2 sets out2 in a dark read; out2 falls from it by the first stage's output step, so its 0.80 VDD keeps ota_5t and the buffer's sink in their ranges at full scale.
+VRST at 0.65 VDD holds the reset pfet off by 0.35 VDD over a floating FD. VRST2 sets out2 in a dark read; out2 falls from it by the first stage's output step, so its 0.80 VDD keeps ota_5t and the buffer's sink in their ranges at full scale.
 
 ## Ports of the channel
 
@@ -35,7 +35,7 @@ VRST2 sets out2 in a dark read; out2 falls from it by the first stage's output s
 | VDD, VSS | supply | 1.8 V |
 | IBIAS | input | 5 uA reference current |
 | COL | inout | column line from the pixel array |
-| VRST | output | pixel reset level, 0.70 VDD |
+| VRST | output | pixel reset level, 0.65 VDD |
 | PHI1, PHI2, PHI4, PHI4B, SHR, SHS, TRIM, AZ, LATCH | input | phases, active high |
 | CODE0 to CODE4 | input | trim code from cal_sar |
 | CMP | output | comparator decision, high when OUTR minus OUTS plus the comparator's own offset is positive |

@@ -82,6 +82,10 @@ The extracted ota_fc gives 0.4 to 2.5 dB less open-loop gain than its schematic.
 
 In a normal dark read FD rose 0.33 mV and COL 0.27 mV between SHR and SHS at tt, which put the dark output at -2.5 to -3.8 mV and at +5.5 mV at ff, 85 C and 1.7 V, while FD held steady in the calibration reads. An operating point of the pixel with FD forced to VRST put 0.54 pA into FD through the reset pfet's drain junction. The same current flowed with the junction's area and perimeter set to zero, it scaled as 1 pA per volt of reverse bias (0.51 pA at 1.7 V, 0.57 pA at 1.9 V) and it vanished with the well tied to VRST, so it was ngspice's gmin of 1e-12 S across the junction and not the kit's junction model, which adds 0.01 pA at tt and about 0.05 pA at 85 C. The channel and trim testbenches now set gmin to 1e-15. The dark column drop is then 1 uV and the dark output -0.18 mV at tt and +0.19 mV at ss_cold (channel testbench, signoff sim, schematic with the first stage extracted).
 
-## Reset pfet leakage at ff, 85 C and 1.7 V
+## Reset pfet leakage at 85 C
 
-With gmin lowered, the crossing of ff transistors at 85 C and 1.7 V still gave a normal dark read 7.95 mV above the calibration read at the same code (trim testbench, nominal sample). RSTB's high level is VDD, only 0.3 VDD above VRST, and the lvt reset pfet of L 0.35 um leaked 0.2 pA out of the floating FD through its channel there, while at L 0.5 um the same operating point gave no channel current above the junction's 0.05 pA (pixel testbench, FD 50 mV above VRST). The reset pfet is now L 0.5 um; its width, and so FD's capacitance, is unchanged, and its on-resistance at ss_cold stays near 30 kOhm. The normal read at that crossing now sits 0.22 mV below the calibration read, and the dark output at ff_hot is -0.69 mV (channel testbench, signoff sim).
+With gmin lowered, the crossing of ff transistors at 85 C and 1.7 V still gave a normal dark read 7.95 mV above the calibration read at the same code (trim testbench, nominal sample). RSTB's high level is VDD, only 0.3 VDD above VRST, and the lvt reset pfet of L 0.35 um leaked 0.2 pA out of the floating FD through its channel there. At L 0.5 um that crossing gave -0.22 mV, but the CI run at commit 5e9dc1e then missed the project row calibrated_offset at ff_hot with 0.402 mV sigma (limit 0.4): the normal reads there sat 0.8 to 1.26 mV below the calibration reads, and one sample 0.45 mV above, because the pfet's leakage with its gate only 0.43 V above FD varies with its threshold from column to column. L 1 um was tried next and was worse: its larger channel charge lifted FD 340 mV above VRST at release, against 136 mV at L 0.5 um, until the pfet conducted and FD fell 1.2 mV a read at ff_hot (pixel testbench). VRST moved instead from 0.70 to 0.65 VDD with L 0.5 um, which holds the pfet off by 0.35 VDD: the shift at ff_hot is then -1.25 to -1.47 mV, the kit's junction leakage into FD and the calibration reads' VRST drift, the same in every column, and calibrated_offset is 0.19 mV sigma there (trim testbench, signoff sim, 20 samples). COL at full scale at ss_cold falls to 0.37 V and the sink keeps 0.29 V above its Vdsat (channel testbench).
+
+## Noise fixtures against junction leakage
+
+The read-noise testbench set the DC levels of X1, X2, REF1 and REF2 through 1 TOhm resistors. Run on mismatch samples at ff_hot inside the trim testbench, the switches' junction leakage through them pulled REF1 to 70 mV in some samples, and the chain gain fell from 13 to 2.8, which sized the decision noise between 0.71 and 1.18 mV. The fixtures are now 1 GOhm, whose corners lie below 10 kHz where the double sampling passes nothing. The chain gain is then 13.52 to 13.59 over 20 samples at ff_hot, and the read noise at tt moved from 89.3 and 99.2 uV to 88.3 and 96.7 uV at 27 and 85 C, together with the VRST change above.
