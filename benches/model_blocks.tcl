@@ -379,7 +379,7 @@ proc blocks::model_reads {folder parameter_file reads args} {
         error "model: iverilog failed: $message"
     }
     if {[catch {exec vvp -n $image +model=$parameter_file +reads=$reads_file +outputs=$outputs_file {*}$args} message]
-            || [string match -nocase *error* $message]} {
+            || [regexp -line {^(ERROR|FATAL):} $message]} {
         error "model: the model's reads failed: $message"
     }
 

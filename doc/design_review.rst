@@ -116,7 +116,7 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - medium
      - closed_loop_gain counted charge as gain: with no column step out1 moves +2.4 mV across the PHI2 edge at tt, which a single 0.8 V step reads as 0.3% of gain.
      - The gain is the slope between a 50 mV and a 25 mV column drop in the same testbench; the settling error still comes from the full step.
-     - stage1_step prints gain and single_step_gain; tests/measure.test two-step-offset adds a fixed 2.4 mV to both steps and gets 16 back. The gain reads 15.95 at tt, ss_cold and ff_hot against 16.02 to 16.06 from one step (signoff sim, extracted first stage).
+     - stage1_step prints gain and single_step_gain; tests/measure.test two-step-offset adds a fixed 2.4 mV to both steps and gets 16 back. The gain reads 15.95 at tt, ss_cold and ff_hot against 16.02 to 16.06 from one step (closed_loop_gain, CI run at 3c24bcf, extracted first stage).
    * - R22
      - medium
      - In a normal dark read FD rose 0.33 mV between SHR and SHS at tt while it held in calibration, so the dark level that calibration saw was not the one the column ADC gets.
@@ -126,12 +126,12 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - medium
      - The channel testbench had no dark read after a full-scale read, no out1 at codes 0 and 31, and no figure for the column sink's headroom at full scale.
      - A full-scale read (900 electrons) is followed by a dark read; after the normal reads cal_sar's bypass loads code 0 and then code 31 for one dark read each; the sink's Vdsat is saved in the full-scale read.
-     - project rows dark_after_full_scale (within 0.4 mV of a later dark read), out1_trim_ends_low (0.39 V or more) and sink_headroom (0.1 V or more) at every corner.
+     - project rows dark_after_full_scale (within 0.4 mV of a later dark read; -0.08 to -0.10 mV), out1_trim_ends_low (0.39 V or more; 0.407 V at ss_cold) and sink_headroom (0.1 V or more; 0.29 V at ss_cold) at every corner, CI run at 3c24bcf.
    * - R24
      - low
      - The function rows never reached full scale; beyond 50 mV of column drop the incremental gain fell to 12.37 at ss_cold, because out2 ran into ota_5t's output range and the buffer's output into its sink's.
      - The full-scale read takes 55 to 59 mV of column drop. VRST2 moved from 0.75 to 0.80 VDD, which lifts out2 and both held levels by 0.05 VDD; with VRST2 at 0.75 VDD the end-point nonlinearity was 1.28% at ff_hot.
-     - project rows full_scale_reached (50 mV or more) and full_scale_nonlinearity (1% or less) at every corner: 0.26% at ss_cold and 0.29% at ff_hot after the change (signoff sim, extracted first stage); ota2_phase_margin and comparator_offset rerun at the new levels.
+     - project rows full_scale_reached (50 mV or more; 55.7 to 58.9 mV) and full_scale_nonlinearity (1% or less; 0.24 to 0.28%) at every corner, CI run at 3c24bcf; ota2_phase_margin and comparator_offset at the new levels in the same run.
 
 Review of the revised calibration
 ---------------------------------
@@ -149,7 +149,7 @@ Review of the revised calibration
      - high
      - After a search with one read a decision the column keeps the comparator's residual offset, the quantisation and about 1.25 times one read's noise, near 1 mV sigma, five to ten times the chain's own spread.
      - cal_sar decides each step on the majority of N reads; the default N is 63, chosen from a budget of 0.4 mV sigma: LSB over root 12 (0.13 mV), the comparator's offset (under 0.08 mV), the normal-read shift and 1.25 times the read noise over root N (0.2 mV at N = 63). The bypass holds a loaded code.
-     - project row calibrated_offset on the model, trim testbench, 20 samples at every corner: normal dark read after calibration at N = 63, at most 0.4 mV sigma. N = 1, 3 and 15 are printed beside it, with the column's own spread before calibration, in the datasheet.
+     - project row calibrated_offset on the model, trim testbench, 20 samples at every corner: normal dark read after calibration at N = 63, at most 0.4 mV sigma; 0.20 to 0.27 mV in the CI run at 3c24bcf, against 0.52 to 1.16 mV at N = 1 and the column's own 0.06 to 0.22 mV before calibration, which lies under the floor, so in these samples calibration still widens the spread; the datasheet says so plainly. It first missed at ff_hot with 0.402 mV, because the reset pfet's leakage varied from column to column, see R22.
    * - C2
      - high
      - Chopping the comparator's inputs does not cancel its offset with yes/no decisions.

@@ -13,7 +13,7 @@ namespace eval plots {
         transfer {model/tt/ramp.txt model/tt/header.spice model/tt/cells.spice}
         histogram {histogram/tt/histogram.txt histogram/tt/header.spice histogram/tt/cells.spice}
         calibration_n {trim/tt_sample_1/command.log trim/ss_cold_sample_1/command.log
-            trim/ff_hot_sample_1/command.log trim/tt_sample_1/header.spice trim/tt_sample_1/cells.spice}
+            trim/ff_hot_sample_1/command.log}
     }
     variable order {stage1_step noise transfer histogram calibration_n}
 }
@@ -221,7 +221,7 @@ proc plots::transfer {path label {limit_mv 3}} {
 proc plots::histogram {path label} {
     lassign [read_columns $path {electrons count predicted}] electrons counts predicted
     set reads [tcl::mathop::+ {*}$counts]
-    return [dict create title "Histogram of [format %.0f $reads] model reads" caption $label \
+    return [dict create title "Model reads in electrons, [format %.0f $reads] within the bins" caption $label \
         panels [list [dict create xlabel "output (electrons)" ylabel "reads per bin" series [list \
             [dict create name model x $electrons y $counts style bar] \
             [dict create name "Poisson plus Gaussian" x $electrons y $predicted style linepoints color #c0392b]]]]]
@@ -262,7 +262,7 @@ proc plots::calibration_n {trim label {counts {1 3 15 63}} {budget 0.4}} {
     }
     lappend series [dict create name "budget at N = 63" x $xrange y [list $budget $budget] style dash color #555555]
     return [dict create title "Column offset sigma after calibration against decisions per step" \
-        caption "$label; $samples mismatch samples a corner" \
+        caption "$label, $samples mismatch samples a corner" \
         panels [list [dict create xlog 1 xticks $counts xrange $xrange legend {top right} \
             xlabel "decisions per step, N" ylabel "sigma of a normal dark read (mV)" series $series]]]
 }
@@ -309,7 +309,7 @@ proc plots::make {folder names out} {
             }
             calibration_n {
                 set trim [file join $spec trim]
-                set made [list [calibration_n $trim "model's search on transistor samples, [run_label [file join $trim tt_sample_1]] and the other corners"] \
+                set made [list [calibration_n $trim "model's search on transistor figures, first stage extracted"] \
                     calibration_n.png]
             }
         }

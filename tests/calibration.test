@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set image [file join [temporaryDirectory] cal_record.vvp]
+close [file tempfile image cal_record.vvp]
 exec iverilog -g2012 -o $image -s cal_record [file join $root rtl cal_sar.sv] [file join $root model channel_model.sv] \
     [file join $root benches cal_harness.sv] [file join $root benches cal_record.sv]
 set model [file join $root tests cases calibration_model.txt]
@@ -52,4 +52,5 @@ test calibrate-even {an even N is refused} -body {
     calibrate 0 0 0 4 1
 } -returnCodes error -match glob -result {*odd*}
 
+file delete $image
 cleanupTests

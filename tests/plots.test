@@ -189,7 +189,7 @@ test transfer-columns {a table of other columns fails} -body {
 
 test histogram-reads {the title counts the reads} -body {
     dict get [plots::histogram [file join $cases plots_histogram.txt] test] title
-} -result {Histogram of 100000 model reads}
+} -result {Model reads in electrons, 100000 within the bins}
 
 test calibration-corners {sigma after calibration at each N and the spread before, from the samples} -setup {
     set folder [makeDirectory plots_trim]
