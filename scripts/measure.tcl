@@ -6,14 +6,20 @@ namespace eval measure {
         crossings average gaussian trim_figures named_column trip_from_trials search_trip largest_change
 }
 
-# tables written by ngspice's wrdata with wr_vecnames and wr_singlescale
-proc measure::read_table {path} {
+# whole text of a file
+proc measure::read_text {path} {
     if {![file readable $path]} {
         error "measure: cannot read $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# tables written by ngspice's wrdata with wr_vecnames and wr_singlescale
+proc measure::read_table {path} {
+    set text [read_text $path]
 
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 2} {

@@ -18,16 +18,6 @@ namespace eval plots {
     variable order {stage1_step noise transfer histogram calibration_n}
 }
 
-proc plots::read_text {path} {
-    if {![file readable $path]} {
-        error "plots: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # a table whose header must name exactly these columns; returns one list a column
 proc plots::read_columns {path names} {
     set table [measure::read_table $path]
@@ -47,7 +37,7 @@ proc plots::run_label {folder} {
     if {![file exists $deck]} {
         set deck [file join $folder header.spice]
     }
-    set text [read_text $deck]
+    set text [measure::read_text $deck]
     if {[regexp {corners/(\w+)\.spice} $text -> process]
         && [regexp {\n\.temp (\S+)} $text -> temperature]
         && [regexp {\n\.param vdd=(\S+)} $text -> supply]} {
@@ -56,7 +46,7 @@ proc plots::run_label {folder} {
         error "plots: $deck names no corner"
     }
 
-    set cells [read_text [file join $folder cells.spice]]
+    set cells [measure::read_text [file join $folder cells.spice]]
     if {![regexp {^\* The cells of bench} $cells]} {
         error "plots: [file join $folder cells.spice] is not a list of a bench's cells"
     }
@@ -71,7 +61,7 @@ proc plots::run_label {folder} {
 
 proc plots::stage1_step {folder} {
     # the post's first argument is the full step's table, its last two the step and settling times
-    set command [read_text [file join $folder post.log.cmd]]
+    set command [measure::read_text [file join $folder post.log.cmd]]
     set words {}
     if {[regexp {stage1_step_post\.tcl([^'"\n]*)} $command -> arguments]} {
         set words [regexp -all -inline {\S+} $arguments]
@@ -124,7 +114,7 @@ proc plots::stage1_step {folder} {
 # input-referred density: out1 noise over the mid-band gain that the
 # read-noise figure uses, in total and by block
 proc plots::noise {folder {highest 1e8} {parts 5}} {
-    set command [read_text [file join $folder post.log.cmd]]
+    set command [measure::read_text [file join $folder post.log.cmd]]
     if {![regexp {noise_post\.tcl\s+([-+.0-9eE]+)} $command -> interval]} {
         error "plots: [file join $folder post.log.cmd] gives no double-sampling interval"
     }
@@ -135,7 +125,7 @@ proc plots::noise {folder {highest 1e8} {parts 5}} {
     }
 
     # blocks by instance, their cell named in the deck
-    foreach {- instance cell} [regexp -all -inline -line {^(X\w+) .* (\w+)$} [read_text [file join $folder run.sp]]] {
+    foreach {- instance cell} [regexp -all -inline -line {^(X\w+) .* (\w+)$} [measure::read_text [file join $folder run.sp]]] {
         set cells([string tolower $instance]) $cell
     }
 
@@ -231,7 +221,7 @@ proc plots::histogram {path label} {
 proc plots::sample_sigma {folders figure} {
     set values {}
     foreach folder $folders {
-        set text [read_text [file join $folder command.log]]
+        set text [measure::read_text [file join $folder command.log]]
         if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
             error "plots: [file join $folder command.log] prints no $figure"
         }

@@ -2,19 +2,9 @@
 lassign $argv run_folder readme
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "results: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # text between <!-- NAME --> and <!-- end of NAME --> in a file
 proc replace_section {path name content} {
-    set text [read_file $path]
+    set text [measure::read_text $path]
     set opening "<!-- $name -->"
     set start [string first $opening $text]
     set end [string first "<!-- end of $name -->" $text]
@@ -31,7 +21,7 @@ proc replace_section {path name content} {
 proc spec_figures {config} {
     set figures {}
     set block ""
-    foreach line [split [read_file $config] \n] {
+    foreach line [split [measure::read_text $config] \n] {
         if {[regexp {^\[\[spec\]\]} $line]} {
             set block spec
             set name ""
@@ -65,7 +55,7 @@ proc figure_source {figure} {
 # the rows of a run's own table, one line a row in the configuration's order
 proc table_lines {folder} {
     set lines {}
-    foreach line [split [read_file [file join $folder spec table.md]] \n] {
+    foreach line [split [measure::read_text [file join $folder spec table.md]] \n] {
         if {[string match "| *" $line] && ![string match "| Row *" $line] && ![string match "|---*" $line]} {
             lappend lines $line
         }
@@ -75,7 +65,7 @@ proc table_lines {folder} {
 
 # verdict of a run from its report
 proc report_verdict {folder} {
-    if {![regexp {"verdict"\s*:\s*"([^"]+)"} [read_file [file join $folder report.json]] -> verdict]} {
+    if {![regexp {"verdict"\s*:\s*"([^"]+)"} [measure::read_text [file join $folder report.json]] -> verdict]} {
         error "results: no verdict in the report of $folder"
     }
     return $verdict
@@ -111,7 +101,7 @@ append cells "| cell | verdict | area (um2) | row | limit | worst | unit | where
 foreach cell {stage1 ota_fc trim_dac} {
     set folder [file join [file dirname $run_folder] $cell]
     set cell_verdict [report_verdict $folder]
-    if {![regexp "\"$cell.area_um2\"\\s*:\\s*(\[0-9.eE+-\]+)" [read_file [file join $folder report.json]] -> area]} {
+    if {![regexp "\"$cell.area_um2\"\\s*:\\s*(\[0-9.eE+-\]+)" [measure::read_text [file join $folder report.json]] -> area]} {
         error "results: no area in the report of $cell"
     }
     set names [spec_names [file join signoff $cell.toml]]
@@ -128,7 +118,7 @@ replace_section $readme cells $cells
 # figures by corner for the datasheet, from the run's values
 if {[llength $argv] > 2} {
     set datasheet [lindex $argv 2]
-    set values [split [string trim [read_file [file join $run_folder spec values.csv]]] \n]
+    set values [split [string trim [measure::read_text [file join $run_folder spec values.csv]]] \n]
     set corners {tt ss_cold ff_hot}
     array set seen {}
     foreach line [lrange $values 1 end] {
@@ -183,7 +173,7 @@ if {[llength $argv] > 2} {
         foreach corner $corners {
             set numbers {}
             foreach path [glob -nocomplain [file join $run_folder spec $bench ${corner}_sample_* $log]] {
-                if {![regexp -line "^$name = (\\S+)\$" [read_file $path] -> value] || ![string is double -strict $value]} {
+                if {![regexp -line "^$name = (\\S+)\$" [measure::read_text $path] -> value] || ![string is double -strict $value]} {
                     error "results: no $name in $path"
                 }
                 lappend numbers $value
