@@ -281,30 +281,40 @@ save v(fd) v(col)
     dict create follower_gain $gain fd_drift $drift dark_step [expr {-$gain * $drift}]
 }
 
-# the noise testbench's circuit and its post, which refers the read noise to the follower gate
-proc blocks::noise {folder} {
+# one of the project's testbench decks on this run's header and netlist, in folder, and what its post prints
+proc blocks::testbench {folder name post arguments} {
     variable root
-    set handle [open [file join $root benches noise.sp] r]
+    file mkdir $folder
+    set handle [open [file join $root benches $name.sp] r]
     set lines [split [read $handle] \n]
     close $handle
-    set text "tetra-readout model: read noise\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+    set text "tetra-readout: $name testbench\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     append text [join [lrange $lines 1 end] \n]
-    simulate $folder noise $text
+    simulate $folder $name $text
 
-    # the noise testbench's post arguments: cds interval, stage-2 hold and sample-and-hold capacitance
     set saved $::env(SIGNOFF_DIR)
     set ::env(SIGNOFF_DIR) $folder
-    set failed [catch {exec tclsh [file join $root benches noise_post.tcl] 1.5e-6 200e-15 0.5e-12 2>@1} report]
+    set failed [catch {exec tclsh [file join $root benches $post] {*}$arguments 2>@1} report]
     set ::env(SIGNOFF_DIR) $saved
     if {$failed} {
-        error "model: the noise post failed: $report"
+        error "model: the $name post failed: $report"
     }
-    foreach name {read_noise_uv chain_gain} {
-        if {![regexp -line "^$name = (\\S+)\$" $report -> value($name)] || ![string is double -strict $value($name)]} {
-            error "model: the noise post printed no $name"
-        }
+    return $report
+}
+
+proc blocks::figure {report name} {
+    if {![regexp -line "^$name = (\\S+)\$" $report -> value] || ![string is double -strict $value]} {
+        error "model: the post printed no $name"
     }
-    dict create read_noise [expr {1e-6 * $value(read_noise_uv)}] chain_gain $value(chain_gain)
+    return $value
+}
+
+# the noise testbench's circuit and its post, which refers the read noise to the follower gate
+# and to OUTR minus OUTS; its arguments are the cds interval, stage 2's hold and the sample-and-hold capacitance
+proc blocks::noise {folder} {
+    set report [testbench $folder noise noise_post.tcl {1.5e-6 200e-15 0.5e-12}]
+    dict create read_noise [expr {1e-6 * [figure $report read_noise_uv]}] chain_gain [figure $report chain_gain] \
+        output_noise [expr {1e-6 * [figure $report output_noise_uv]}]
 }
 
 # every block run, and the model's parameters in the order of its file. Figures that the model

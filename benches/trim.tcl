@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
+source [file join [file dirname [file normalize [info script]]] model_blocks.tcl]
 
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
@@ -99,45 +99,11 @@ if {[catch {exec ngspice -b trim.sp -o trim.log 2>@1} message]} {
     error "trim: ngspice failed: $message"
 }
 
-# one of the project's testbench decks on this sample, in a folder of its own, and its post's figures
-proc run_testbench {name post arguments} {
-    global env root folder
-    set work [file join $folder $name]
-    file mkdir $work
-    set source [open [file join $root benches $name.sp]]
-    set body [read $source]
-    close $source
-    set handle [open [file join $work $name.sp] w]
-    puts $handle "tetra-readout trim: $name testbench on this sample
-.include $env(SIGNOFF_HEADER)
-.include $env(SIGNOFF_NETLIST)
-[join [lrange [split $body \n] 1 end] \n]"
-    close $handle
-    cd $work
-    if {[catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]} {
-        error "trim: ngspice failed in the $name testbench: $message"
-    }
-    set env(SIGNOFF_DIR) $work
-    set status [catch {exec tclsh [file join $root benches $post] {*}$arguments} figures]
-    set env(SIGNOFF_DIR) $folder
-    cd $folder
-    if {$status} {
-        error "trim: the $name testbench's post failed: $figures"
-    }
-    return $figures
-}
-
-proc figure {text name} {
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        error "trim: no $name in\n$text"
-    }
-    return $value
-}
-
 # the comparator's trip point from its own testbench, and the chain's noise at OUTR minus OUTS from
 # the read-noise testbench, which sizes the decision noise of the search on the model
-set comparator_offset [expr {1e-3 * [figure [run_testbench comparator comparator_post.tcl {}] offset_mv]}]
-set decision_noise [expr {1e-6 * [figure [run_testbench noise noise_post.tcl {1.5e-6 200e-15 0.5e-12}] output_noise_uv]}]
+set report [blocks::testbench [file join $folder comparator] comparator comparator_post.tcl {}]
+set comparator_offset [expr {1e-3 * [blocks::figure $report offset_mv]}]
+set decision_noise [dict get [blocks::noise [file join $folder noise]] output_noise]
 file delete [file join $folder noise noise.txt]
 puts "decision_noise_mv = [format %.4f [expr {1e3 * $decision_noise}]]"
 
