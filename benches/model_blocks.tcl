@@ -310,9 +310,9 @@ proc blocks::figure {report name} {
 }
 
 # the noise testbench's circuit and its post, which refers the read noise to the follower gate
-# and to OUTR minus OUTS; its arguments are the cds interval, stage 2's hold and the sample-and-hold capacitance
+# and to OUTR minus OUTS; its arguments are the cds interval and the sample-and-hold capacitance
 proc blocks::noise {folder} {
-    set report [testbench $folder noise noise_post.tcl {1.5e-6 200e-15 0.5e-12}]
+    set report [testbench $folder noise noise_post.tcl {1.5e-6 0.5e-12}]
     dict create read_noise [expr {1e-6 * [figure $report read_noise_uv]}] chain_gain [figure $report chain_gain] \
         output_noise [expr {1e-6 * [figure $report output_noise_uv]}]
 }

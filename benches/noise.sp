@@ -1,4 +1,4 @@
-tetra-readout read noise: first stage amplifying, driven at the follower gate
+tetra-readout read noise at the held output, driven at the follower gate
 
 * the pixel's own reset device is tied off by VFD, so the photodiode's reset
 * kT/C stays out. Fixture resistors set the dc levels of the floating nodes
@@ -46,7 +46,7 @@ VPHI1 PHI1 0 0
 VPHI2 PHI2 0 {vdd}
 VPHI4 PHI4 0 0
 VPHI4B PHI4B 0 {vdd}
-VSHR SHR 0 0
+VSHR SHR 0 {vdd} ; reset sample tracking, so OUTR carries every block in front of it
 VSHS SHS 0 0
 VTRIM TRIM 0 0
 VLATCH LATCH 0 0
@@ -62,8 +62,8 @@ op
 set wr_singlescale
 set wr_vecnames
 ac lin 1 100k 100k
-wrdata gain.txt v(out1) v(buf)
-noise v(out1) VFD dec 20 10 1g 1
+wrdata gain.txt v(outr) v(out1)
+noise v(outr) VFD dec 20 10 1g 1
 setplot noise1
 wrdata noise.txt all
 .endc

@@ -1,51 +1,39 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
-# arguments: cds interval, stage-2 hold capacitance, sample-and-hold capacitance
-lassign $argv interval hold_capacitance sample_capacitance
+# arguments: cds interval, sample-and-hold capacitance
+lassign $argv interval sample_capacitance
 set boltzmann 1.380649e-23
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 
-# mid-band gains from the follower gate to out1 and to the buffer output
+# mid-band gain from the follower gate to the held output
 set gains [measure::read_table [file join $env(SIGNOFF_DIR) gain.txt]]
 set chain_gain [expr {hypot([lindex [measure::column $gains 1] 0], [lindex [measure::column $gains 2] 0])}]
-set buffer_gain [expr {hypot([lindex [measure::column $gains 3] 0], [lindex [measure::column $gains 4] 0]) / $chain_gain}]
+set out1_gain [expr {hypot([lindex [measure::column $gains 3] 0], [lindex [measure::column $gains 4] 0])}]
 if {$chain_gain < 1} {
     error "noise: chain gain $chain_gain is too low to refer noise to the follower gate"
 }
 puts "chain_gain = [format %.3f $chain_gain]"
+puts "out1_gain = [format %.3f $out1_gain]"
 
-# continuous-time noise at out1, double-sampled
+# noise at OUTR with SHR tracking, double-sampled over SHR to SHS
 set table [measure::read_table [file join $env(SIGNOFF_DIR) noise.txt]]
-set names [dict get $table names]
 set freqs [measure::column $table 0]
-set spectrum [measure::named_column $table onoise_spectrum]
-set stage1 [expr {[measure::cds_noise $freqs $spectrum $interval] / $chain_gain}]
+set tracking [expr {[measure::cds_noise $freqs [measure::named_column $table onoise_spectrum] $interval] / $chain_gain}]
 
-# parts by block, from each device's own spectrum
-set position 0
-foreach name $names {
-    if {[regexp {^onoise[._]([a-z])\.x([a-z0-9]+)\.(.*\.)?([^.]+)$} $name -> kind block path last]} {
-        set whole [expr {$kind eq "m" ? [string match m* $last] : ![regexp {_(1overf|thermal)$} $last]}]
-        if {$whole} {
-            set part [expr {[measure::cds_noise $freqs [measure::column $table $position] $interval] / $chain_gain}]
-            if {![info exists power($block)]} {
-                set power($block) 0.0
-            }
-            set power($block) [expr {$power($block) + $part ** 2}]
-        }
-    }
-    incr position
+# parts by block, named by the cell of each instance in the deck
+foreach {- instance cell} [regexp -all -inline -line {^(X\w+) .* (\w+)$} [measure::read_text [file join $env(SIGNOFF_DIR) run.sp]]] {
+    set cells([string tolower $instance]) $cell
 }
-foreach block [lsort [array names power]] {
-    puts "noise_x${block}_uv = [format %.2f [expr {1e6 * sqrt($power($block))}]]"
+dict for {block spectrum} [measure::block_spectra $table] {
+    set name [expr {[info exists cells($block)] ? $cells($block) : $block}]
+    puts "noise_${name}_uv = [format %.2f [expr {1e6 * [measure::cds_noise $freqs $spectrum $interval] / $chain_gain}]]"
 }
 
-# sampled terms: stage 2's hold at phi4, then shr and shs
-set hold [expr {sqrt($boltzmann * $kelvin / $hold_capacitance) / $chain_gain}]
-set samples [expr {sqrt(2 * $boltzmann * $kelvin / $sample_capacitance) / ($chain_gain * $buffer_gain)}]
-puts "noise_first_stage_uv = [format %.2f [expr {1e6 * $stage1}]]"
-puts "noise_stage2_hold_uv = [format %.2f [expr {1e6 * $hold}]]"
-puts "noise_sample_hold_uv = [format %.2f [expr {1e6 * $samples}]]"
-set total [expr {sqrt($stage1 ** 2 + $hold ** 2 + $samples ** 2)}]
+# the held samples of SHR and SHS, added on top of the tracking noise, which already carries part
+# of them, so the sum errs high. Stage 2's hold at PHI4 comes before both samples and cancels.
+set samples [expr {sqrt(2 * $boltzmann * $kelvin / $sample_capacitance) / $chain_gain}]
+puts "noise_tracking_uv = [format %.2f [expr {1e6 * $tracking}]]"
+puts "noise_held_samples_uv = [format %.2f [expr {1e6 * $samples}]]"
+set total [expr {hypot($tracking, $samples)}]
 puts "read_noise_uv = [format %.2f [expr {1e6 * $total}]]"
-puts "output_noise_uv = [format %.1f [expr {1e6 * $total * $chain_gain * $buffer_gain}]]"
+puts "output_noise_uv = [format %.1f [expr {1e6 * $total * $chain_gain}]]"

@@ -47,11 +47,11 @@ CW_OUT2 out2 vss 10f ; estimated
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 2.4u 0 2n
+tran 1n 8u 0 2n
 wrdata step.txt v(out1) v(col)
 alterparam drop=0.025
 reset
-tran 1n 2.4u 0 2n
+tran 1n 8u 0 2n
 wrdata step_half.txt v(out1) v(col)
 .endc
 .end

@@ -1,8 +1,8 @@
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_table column sample phase_margin settle_error step_gain \
-        slope_fit cds_noise lowest highest sigma mean sar_search \
+    namespace export read_table column sample phase_margin settle_error settled_line step_gain \
+        slope_fit cds_noise block_spectra lowest highest sigma mean sar_search \
         crossings average gaussian trim_figures named_column trip_from_trials search_trip largest_change
 }
 
@@ -148,6 +148,37 @@ proc measure::settle_error {times values t_sample t_final} {
     return [expr {abs([sample $times $values $t_sample] - $settled)}]
 }
 
+# the line that a record follows once it has settled, fitted from t0 to t1;
+# returns its slope and intercept. A slow drift (leakage on a held node) lies
+# on the line, while a tail that is still dying out bends the record away
+# from it, so a record further than tolerance from the line anywhere in the
+# window fails as not yet settled.
+proc measure::settled_line {times values t0 t1 tolerance} {
+    if {$t1 <= $t0 || $t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "measure: the settling window $t0 to $t1 does not fit in the record"
+    }
+    set xs {}
+    set ys {}
+    foreach t $times v $values {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend xs $t
+            lappend ys $v
+        }
+    }
+    if {[llength $xs] < 3} {
+        error "measure: the settling window holds fewer than three points"
+    }
+    lassign [slope_fit $xs $ys] slope intercept
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - $intercept - $slope * $x))}]
+    }
+    if {$worst > $tolerance} {
+        error "measure: the record is not settled from $t0 to $t1 ([format %.3g [expr {1e6 * $worst}]] uV off its line)"
+    }
+    return [list $slope $intercept]
+}
+
 # output change over the input's drop, between t_before and t_after
 proc measure::step_gain {times outputs inputs t_before t_after} {
     set drop [expr {[sample $times $inputs $t_before] - [sample $times $inputs $t_after]}]
@@ -258,6 +289,34 @@ proc measure::cds_noise {freqs densities interval} {
         set previous [list $f $density]
     }
     return [expr {sqrt($total)}]
+}
+
+# noise density of each top-level instance, from the device lines of a
+# noise table: a device's own line is its total, and the lines named after
+# its noise sources (thermal, 1overf and the like) are parts of it
+proc measure::block_spectra {table} {
+    set position 0
+    foreach name [dict get $table names] {
+        if {[regexp {^onoise[._]([a-z])\.(x[a-z0-9]+)\.(.*\.)?([^.]+)$} $name -> kind block path last]} {
+            set whole [expr {$kind eq "m" ? [string match m* $last] : ![regexp {_(1overf|thermal)$} $last]}]
+            if {$whole} {
+                set squares [lmap density [column $table $position] {expr {$density ** 2}}]
+                if {[info exists power($block)]} {
+                    set squares [lmap a $power($block) b $squares {expr {$a + $b}}]
+                }
+                set power($block) $squares
+            }
+        }
+        incr position
+    }
+    if {![info exists power]} {
+        error "measure: the noise table holds no device's noise"
+    }
+    set spectra [dict create]
+    foreach block [lsort [array names power]] {
+        dict set spectra $block [lmap value $power($block) {expr {sqrt($value)}}]
+    }
+    return $spectra
 }
 
 proc measure::lowest {values} {

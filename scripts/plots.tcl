@@ -132,30 +132,11 @@ proc plots::noise {folder {highest 1e8} {parts 5}} {
     set table [measure::read_table [file join $folder noise.txt]]
     set freqs [measure::column $table 0]
     set total [measure::named_column $table onoise_spectrum]
-    # a device's own line is its total, and the lines named after its noise sources are parts of it
-    set position 0
-    foreach name [dict get $table names] {
-        if {[regexp {^onoise[._]([a-z])\.(x[a-z0-9]+)\.(.*\.)?([^.]+)$} $name -> kind block path last]} {
-            set whole [expr {$kind eq "m" ? [string match m* $last] : ![regexp {_(1overf|thermal)$} $last]}]
-            if {$whole} {
-                set squares [lmap density [measure::column $table $position] {expr {$density ** 2}}]
-                if {[info exists power($block)]} {
-                    set squares [lmap a $power($block) b $squares {expr {$a + $b}}]
-                }
-                set power($block) $squares
-            }
-        }
-        incr position
-    }
-    if {![info exists power]} {
-        error "plots: [file join $folder noise.txt] holds no device's noise"
-    }
+    set spectra [measure::block_spectra $table]
 
     # blocks ranked by their share of the double-sampled noise
     set ranking {}
-    foreach block [array names power] {
-        set spectrum [lmap value $power($block) {expr {sqrt($value)}}]
-        set power($block) $spectrum
+    dict for {block spectrum} $spectra {
         lappend ranking [list $block [measure::cds_noise $freqs $spectrum $interval]]
     }
     set ranking [lrange [lsort -real -decreasing -index 1 $ranking] 0 [expr {$parts - 1}]]
@@ -177,7 +158,7 @@ proc plots::noise {folder {highest 1e8} {parts 5}} {
         }
         set cell [expr {[info exists cells($block)] ? $cells($block) : $block}]
         lappend series [dict create name "$cell ([string toupper $block])" \
-            x $x y [lmap index $keep {expr {[lindex $power($block) $index] / $gain}}]]
+            x $x y [lmap index $keep {expr {[lindex [dict get $spectra $block] $index] / $gain}}]]
     }
     return [dict create title "Noise density referred to the follower gate" \
         caption [run_label $folder] panels [list [dict create xlog 1 ylog 1 legend {top right} \
