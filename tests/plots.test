@@ -166,7 +166,7 @@ test noise-no-devices {a spectrum with no device's part fails} -setup {
     plots::noise [file join $folder tt_temp_27]
 } -cleanup {
     removeDirectory plots_noise_total
-} -returnCodes error -match glob -result {plots: *noise.txt holds no device's noise}
+} -returnCodes error -match glob -result {measure: the noise table holds no device's noise}
 
 # tables of the model's runs
 test transfer-error {model minus transistors in millivolts} -body {
