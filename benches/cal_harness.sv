@@ -99,6 +99,16 @@ module cal_harness;
         #500;
     endtask
 
+    // a read whose decision is never strobed
+    task automatic unstrobed_read(input bit step_edge);
+        #3500;
+        read = 1'b1;
+        #500 calclk = step_edge;
+        #500 calclk = 1'b0;
+        read = 1'b0;
+        #500;
+    endtask
+
     // reset for one read, released with CAL_START low
     task automatic restart();
         bypass    = 1'b0;

@@ -134,6 +134,48 @@ module sar_bench;
             fail($sformatf("%s: code %0d after %0d edges, expected %0d after 6", name, harness.code, edges, expected));
     endtask
 
+    // a calibration whose steps are groups of given votes, where a step written "-" sees no strobe
+    task automatic skipped(input int pairs, input string steps, input int expected, input string name);
+        string groups [$];
+        string votes;
+        int start;
+        int edges;
+
+        start = 0;
+        for (int i = 0; i <= steps.len(); i++)
+            if (i == steps.len() || steps[i] == " ") begin
+                if (i > start)
+                    groups.push_back(steps.substr(start, i - 1));
+                start = i + 1;
+            end
+
+        harness.restart();
+        harness.forced_votes.delete();
+        harness.forced = 1'b1;
+        harness.vote_pairs = pairs;
+        harness.cal_start = 1'b1;
+        harness.forced_votes.push_back(1'b0);
+        harness.one_read(1'b1);
+        edges = 1;
+        foreach (groups[g]) begin
+            votes = groups[g];
+            if (votes == "-") begin
+                repeat (2 * pairs) harness.unstrobed_read(1'b0);
+                harness.unstrobed_read(1'b1);
+            end else begin
+                for (int i = 0; i < votes.len(); i++) begin
+                    harness.forced_votes.push_back(votes[i] == "1");
+                    harness.one_read(i == votes.len() - 1);
+                end
+            end
+            edges++;
+        end
+        harness.forced = 1'b0;
+        if (harness.done !== 1'b1 || harness.code !== expected)
+            fail($sformatf("%s: code %0d, DONE %b after %0d edges, expected %0d and DONE high",
+                           name, harness.code, harness.done, edges, expected));
+    endtask
+
     task automatic loaded(input int expected, input string name);
         if (harness.code !== expected || harness.done !== 1'b1)
             fail($sformatf("%s: code %0d, DONE %b, expected %0d and DONE high", name, harness.code, harness.done, expected));
@@ -227,6 +269,13 @@ module sar_bench;
         voted(1, "111 000 111 000 111", 21, "N = 3, alternating steps");
         voted(1, "110 001 101 100 011", 21, "N = 3, split votes");
         voted(0, "10011", 19, "N = 1");
+
+        // a step without a strobe decides low, however many such steps follow a high count
+        skipped(0, "1 - - 0 1", 17, "N = 1, two steps without a strobe");
+        skipped(0, "1 - - - 0", 16, "N = 1, three steps without a strobe");
+        skipped(1, "111 - - 001 110", 17, "N = 3, two steps without a strobe");
+        skipped(1, "011 - - - 100", 16, "N = 3, three steps without a strobe");
+        skipped(1, "- - 111 - -", 4, "N = 3, steps without a strobe at both ends");
 
         // bypass before a search, in one, after one, and twice in a row
         harness.restart();

@@ -26,7 +26,7 @@ module cal_sar (
     always_ff @(posedge STROBE or negedge RST_N) begin
         if (!RST_N) begin
             ones         <= 7'd0;
-            counted_step <= 1'b0;
+            counted_step <= 1'b1;
         end else if (counted_step != step) begin
             ones         <= {6'd0, CMP};
             counted_step <= step;
@@ -46,7 +46,12 @@ module cal_sar (
             DONE  <= 1'b0;
             step  <= 1'b0;
         end else begin
-            step <= !step;
+            // The tag moves on only after a step that counted a vote. It then differs from
+            // counted_step at the start of every step, and a step without a strobe can never
+            // find an older count under its own tag.
+            if (counted_step == step)
+                step <= !step;
+
             if (BYPASS) begin
                 CODE  <= LOAD_CODE;
                 trial <= 5'b00000;
