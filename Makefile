@@ -1,6 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test channel signoff clean crossings threshold-shift short-sinks tolerance model-gain-error test-copy
+.PHONY: all check test channel signoff clean crossings threshold-shift short-sinks bias-low bias-high tolerance model-gain-error \
+	test-copy
 
 all: rtl layout
 
@@ -39,12 +40,24 @@ crossings: rtl
 # threshold-shift: a +1 mV comparator threshold, calibration must still count
 # short-sinks: 1 um column and folding sinks, their 1/f noise in the read noise
 # tolerance: reltol halved in every transient testbench, whose figures must not move
+# bias-low, bias-high: IBIAS 10% low or high in stage1_step, at the two hot crossings
 # model-gain-error: the model's first-stage gain 1% high, which model_agreement must catch
+TEST_CONFIG ?= signoff/channel.toml
+SIM_FLAGS ?=
+
 threshold-shift:
 	$(MAKE) test-copy NAME=comparator_threshold_shift BENCH=channel CORNERS="tt ss_cold ff_hot"
 
 short-sinks:
 	$(MAKE) test-copy NAME=short_sinks BENCH=noise CORNERS=tt
+
+bias-low:
+	$(MAKE) test-copy NAME=stage1_bias_low BENCH=stage1_step TEST_CONFIG=mk/crossings.toml \
+		CORNERS="ss_hot_low_supply tt_hot_low_supply"
+
+bias-high:
+	$(MAKE) test-copy NAME=stage1_bias_high BENCH=stage1_step TEST_CONFIG=mk/crossings.toml \
+		CORNERS="ss_hot_low_supply tt_hot_low_supply"
 
 model-gain-error:
 	$(MAKE) test-copy NAME=model_gain_error BENCH=model CORNERS=tt
@@ -59,5 +72,5 @@ test-copy: rtl
 	cd build/test_copy/$(NAME) && patch -p1 < tests/cases/$(NAME).patch
 	$(MAKE) -C build/test_copy/$(NAME) layout
 	@status=0; for corner in $(CORNERS); do for bench in $(BENCH); do \
-		(cd build/test_copy/$(NAME) && signoff sim signoff/channel.toml $$bench --corner $$corner) || status=1; \
+		(cd build/test_copy/$(NAME) && signoff sim $(TEST_CONFIG) $$bench --corner $$corner $(SIM_FLAGS)) || status=1; \
 	done; done; exit $$status
