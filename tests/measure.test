@@ -115,6 +115,98 @@ test settle-outside {a time outside the record fails} -body {
     measure::settle_error $times $values 1.2e-6 20e-6
 } -returnCodes error -match glob -result {*outside the record*}
 
+# out1 after a step at 1.12 us: a 130 ns main exponential, a small 0.23 us tail and a
+# leakage drift in V/s, 1 ns a point to 8 us
+proc tailed_step {tail drift} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set since [expr {max(0.0, $t - 1.12e-6)}]
+        lappend times $t
+        lappend values [expr {1.25 - 0.8 * exp(-$since / 130e-9) - $tail * exp(-$since / 230e-9) + $drift * $t}]
+    }
+    list $times $values
+}
+
+# error at 1.2 us after the step against the settled line
+proc line_error {times values} {
+    lassign [measure::settled_line $times $values 5e-6 8e-6 5e-6] slope intercept
+    set t 2.32e-6
+    expr {abs([measure::sample $times $values $t] - $intercept - $slope * $t)}
+}
+
+test settled-tail {the line gives a slow tail's whole error, where a value 80 ns later hides most of it} -body {
+    lassign [tailed_step 0.1 0.0] times values
+    set expected [expr {0.8 * exp(-1.2e-6 / 130e-9) + 0.1 * exp(-1.2e-6 / 230e-9)}]
+    set late [measure::settle_error $times $values 2.32e-6 2.40e-6]
+    list [near [line_error $times $values] $expected 0.2e-6] [expr {$late < 0.35 * $expected}]
+} -result {1 1}
+
+test settled-drift {a leakage drift lies on the line and leaves the tail alone} -body {
+    lassign [tailed_step 0.1 -80.0] times values
+    set expected [expr {0.8 * exp(-1.2e-6 / 130e-9) + 0.1 * exp(-1.2e-6 / 230e-9)}]
+    lassign [measure::settled_line $times $values 5e-6 8e-6 5e-6] slope
+    list [near [line_error $times $values] $expected 0.2e-6] [near $slope -80.0 0.05]
+} -result {1 1}
+
+test settled-rising-drift {a drift of the other sign gives the same error} -body {
+    lassign [tailed_step 0.1 80.0] times values
+    near [line_error $times $values] [expr {0.8 * exp(-1.2e-6 / 130e-9) + 0.1 * exp(-1.2e-6 / 230e-9)}] 0.2e-6
+} -result 1
+
+test settled-still-moving {a tail still dying out inside the window fails} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {1.25 - 0.1 * exp(-$t / 0.7e-6)}]
+    }
+    measure::settled_line $times $values 5e-6 8e-6 5e-6
+} -returnCodes error -match glob -result {measure: the record is not settled from 5e-6 to 8e-6 (*uV off its line)}
+
+test settled-outside {a window beyond either end of the record fails} -body {
+    lassign [tailed_step 0.1 0.0] times values
+    list [catch {measure::settled_line $times $values 5e-6 9e-6 5e-6} late] $late \
+        [catch {measure::settled_line $times $values -1e-6 8e-6 5e-6} early] $early
+} -result {1 {measure: the settling window 5e-6 to 9e-6 does not fit in the record} 1 {measure: the settling window -1e-6 to 8e-6 does not fit in the record}}
+
+test settled-reversed {a window that ends before it starts fails} -body {
+    lassign [tailed_step 0.1 0.0] times values
+    measure::settled_line $times $values 8e-6 5e-6 5e-6
+} -returnCodes error -match glob -result {*does not fit in the record}
+
+# a flat settled record with two bumps of unequal size, given in either order
+proc bumped {first second} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        lappend times [expr {5e-6 + $i * 1e-9}]
+        lappend values [expr {1.25 + ($i == 1000 ? $first : 0.0) + ($i == 2000 ? $second : 0.0)}]
+    }
+    list $times $values
+}
+
+proc worst_off_line {first second} {
+    lassign [bumped $first $second] times values
+    catch {measure::settled_line $times $values 5e-6 8e-6 5e-6} message
+    if {![regexp {\(([-+.0-9e]+) uV off its line\)} $message -> worst]} {
+        return $message
+    }
+    format %.1f $worst
+}
+
+test settled-worst-orders {the larger of two bumps fails the record in either order} -body {
+    list [worst_off_line 3e-6 -8e-6] [worst_off_line -8e-6 3e-6] [worst_off_line 8e-6 -3e-6]
+} -result {8.0 8.0 8.0}
+
+test settled-small-bumps {bumps inside the tolerance pass} -body {
+    lassign [bumped 3e-6 -4e-6] times values
+    lassign [measure::settled_line $times $values 5e-6 8e-6 5e-6] slope intercept
+    list [near $slope 0.0 0.01] [near [expr {$intercept + $slope * 6.5e-6}] 1.25 1e-8]
+} -result {1 1}
+
 test gain-known {0.8 V rise over a 50 mV drop} -body {
     near [measure::step_gain {0 1 2 3} {0.45 0.45 1.25 1.25} {0.5 0.5 0.45 0.45} 0.5 2.5] 16.0 1e-9
 } -result 1
@@ -238,6 +330,30 @@ test cds-negative {a negative density fails} -body {
 test cds-falling {falling frequencies fail} -body {
     measure::cds_noise {2 1} {1e-7 1e-7} 1.5e-6
 } -returnCodes error -match glob -result {*must rise*}
+
+# noise by block
+proc noise_table {} {
+    set names {frequency onoise_spectrum
+        onoise.m.xa1.x1.msky130_fd_pr__nfet_01v8 onoise.m.xa1.x1.msky130_fd_pr__nfet_01v8.id
+        onoise.m.xa1.x1.msky130_fd_pr__nfet_01v8.1overf onoise.m.xa1.x2.msky130_fd_pr__pfet_01v8_lvt
+        onoise_r.xsink.x0.rbody onoise_r.xsink.x0.rbody_thermal onoise_r.xsink.x0.rbody_1overf}
+    set rows {
+        {10 6e-7 3e-7 2e-7 2.2e-7 4e-7 2e-7 1.9e-7 0.6e-7}
+        {1000 3e-7 1.5e-7 1e-7 1.1e-7 2e-7 1e-7 0.95e-7 0.3e-7}
+    }
+    dict create names $names rows $rows
+}
+
+test blocks-power {devices of a block add in power, their parts are left out} -body {
+    set spectra [measure::block_spectra [noise_table]]
+    list [dict keys $spectra] [lmap value [dict get $spectra xa1] {format %.3g $value}] \
+        [lmap value [dict get $spectra xsink] {format %.3g $value}]
+} -result {{xa1 xsink} {5e-07 2.5e-07} {2e-07 1e-07}}
+
+test blocks-no-device {a table with totals and parts but no device line fails} -body {
+    measure::block_spectra [dict create names {frequency onoise_spectrum inoise_spectrum \
+        onoise.m.xa1.x1.msky130_fd_pr__nfet_01v8.id onoise_r.xsink.x0.rbody_thermal} rows {{10 1e-7 1e-8 1e-8 1e-8}}]
+} -returnCodes error -result {measure: the noise table holds no device's noise}
 
 # worst of several
 test lowest-both-orders {the lower of two margins in either order} -body {
