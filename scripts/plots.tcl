@@ -60,23 +60,31 @@ proc plots::run_label {folder} {
 }
 
 proc plots::stage1_step {folder} {
-    # the post's first argument is the full step's table, its last two the step and settling times
+    # the post's first argument is the full step's table, its last four the step and settling times
+    # and the start and tolerance of the window that the settled line is fitted over
     set command [measure::read_text [file join $folder post.log.cmd]]
     set words {}
     if {[regexp {stage1_step_post\.tcl([^'"\n]*)} $command -> arguments]} {
         set words [regexp -all -inline {\S+} $arguments]
     }
-    lassign [lrange $words end-1 end] step_time settle_time
-    if {[llength $words] < 3 || ![string is double -strict $step_time] || ![string is double -strict $settle_time]} {
-        error "plots: [file join $folder post.log.cmd] gives no step and settling time"
+    set numbers [lrange $words end-3 end]
+    set valid [expr {[llength $words] >= 5}]
+    foreach number $numbers {
+        if {![string is double -strict $number]} {
+            set valid 0
+        }
     }
+    if {!$valid} {
+        error "plots: [file join $folder post.log.cmd] gives no step and settling time and settled window"
+    }
+    lassign $numbers step_time settle_time settled_start tolerance
     set name [lindex $words 0]
     set table [measure::read_table [file join $folder $name]]
     set times [measure::named_column $table time]
     set out1 [measure::named_column $table v(out1)]
-    set final [measure::sample $times $out1 [lindex $times end]]
+    lassign [measure::settled_line $times $out1 $settled_start [lindex $times end] $tolerance] slope intercept
     set sample_time [expr {$step_time + $settle_time}]
-    set error_mv [expr {1e3 * ([measure::sample $times $out1 $sample_time] - $final)}]
+    set error_mv [expr {1e3 * ([measure::sample $times $out1 $sample_time] - $intercept - $slope * $sample_time)}]
     set band 1
 
     set start [expr {floor(10e6 * $step_time - 2) / 10e6}]
@@ -87,7 +95,7 @@ proc plots::stage1_step {folder} {
         if {$t >= $start} {
             lappend microseconds [expr {1e6 * $t}]
             lappend volts $v
-            lappend millivolts [expr {1e3 * ($v - $final)}]
+            lappend millivolts [expr {1e3 * ($v - $intercept - $slope * $t)}]
         }
     }
     set xrange [list [lindex $microseconds 0] [lindex $microseconds end]]
@@ -99,16 +107,17 @@ proc plots::stage1_step {folder} {
         [dict create name out1 x $microseconds y $volts] \
         [dict create name "PHI2 rises" x [list $step_us $step_us] y [list $low $high] style dash color #555555] \
         [dict create name "sampled, [format %.2f $sample_us] us" x [list $sample_us $sample_us] y [list $low $high] style dash color #c0392b]]]
-    set detail [dict create ylabel "out1 minus its final value (mV)" xlabel "time (us)" \
+    set detail [dict create ylabel "out1 minus the line it settles on (mV)" xlabel "time (us)" \
         xrange $xrange yrange {-5 5} legend {top left} series [list \
         [dict create name "out1" x $microseconds y $millivolts] \
-        [dict create name "final ±$band mV" x $xrange y [list $band $band] style dash color #2e8b57] \
+        [dict create name "settled line ±$band mV" x $xrange y [list $band $band] style dash color #2e8b57] \
         [dict create x $xrange y [list -$band -$band] style dash color #2e8b57] \
         [dict create name "[format %.2f $error_mv] mV at [format %.2f $sample_us] us" \
             x [list $sample_us] y [list $error_mv] style points color #c0392b]]]
     return [dict create height 480 \
         title "Stage 1 output step, sampled [format %.1f [expr {1e6 * $settle_time}]] us after PHI2" \
-        caption [run_label $folder] panels [list $whole $detail]]
+        caption "[run_label $folder]; line fitted from [format %.1f [expr {1e6 * $settled_start}]] us to the end" \
+        panels [list $whole $detail]]
 }
 
 # input-referred density: out1 noise over the mid-band gain that the

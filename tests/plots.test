@@ -38,13 +38,14 @@ proc deck {folder} {
     write [file join $folder cells.spice] "* The cells of bench test\n* stage1, extracted by Magic\n* ota_fc, extracted by Magic\n* bias\n"
 }
 
-# out1 settles from 0.4 V to 1.2 V with a 0.2 us time constant after the step at 1.12 us
-proc step_folder {folder command} {
+# out1 settles from 0.4 V to 1.2 V with a 0.2 us time constant after the step at 1.12 us,
+# on a drift given in V/s, to 8 us
+proc step_folder {folder command {drift 0.0}} {
     deck $folder
     set text " time v(out1) v(col)\n"
-    for {set i 0} {$i <= 240} {incr i} {
+    for {set i 0} {$i <= 800} {incr i} {
         set t [expr {$i * 10e-9}]
-        set out1 [expr {$t <= 1.12e-6 ? 0.4 : 1.2 - 0.8 * exp(-($t - 1.12e-6) / 0.2e-6)}]
+        set out1 [expr {($t <= 1.12e-6 ? 0.4 : 1.2 - 0.8 * exp(-($t - 1.12e-6) / 0.2e-6)) + $drift * $t}]
         append text [format " %.6e %.9f %.4f\n" $t $out1 [expr {$t <= 1.12e-6 ? 0.5 : 0.45}]]
     }
     write [file join $folder step.txt] $text
@@ -107,35 +108,51 @@ test label-no-corner {a deck without a corner fails} -setup {
 } -returnCodes error -match glob -result {plots: *run.sp names no corner}
 
 # stage 1 step
-test step-error {the error at 1.2 us after the step, against the value at the end} -setup {
-    set folder [makeDirectory plots_step]
-    step_folder [file join $folder ss_cold] "cd /x && bash -e -o pipefail -c 'tclsh benches/stage1_step_post.tcl step.txt 1.12e-6 1.2e-6'\n"
-} -body {
-    set figure [plots::stage1_step [file join $folder ss_cold]]
+set step_command "cd /x && bash -e -o pipefail -c 'tclsh benches/stage1_step_post.tcl step.txt step_half.txt 1.12e-6 1.2e-6 5e-6 5e-6'\n"
+
+proc step_error {figure} {
     set point [lindex [dict get [lindex [dict get $figure panels] 1] series] end]
-    list [near [dict get $point y] [expr {-800 * (exp(-6) - exp(-6.4))}] 1e-4] [near [dict get $point x] 2.32 1e-9]
+    list [dict get $point x] [dict get $point y]
+}
+
+test step-error {the error 1.2 us after the step, against the line that out1 settles on} -setup {
+    set folder [makeDirectory plots_step]
+    step_folder [file join $folder ss_cold] $step_command
+} -body {
+    lassign [step_error [plots::stage1_step [file join $folder ss_cold]]] x y
+    list [near $y [expr {-800 * exp(-6)}] 1e-4] [near $x 2.32 1e-9]
 } -cleanup {
     removeDirectory plots_step
 } -result {1 1}
 
-test step-half-table {a second table before the times is passed over} -setup {
-    set folder [makeDirectory plots_step_half]
-    step_folder [file join $folder ss_cold] "cd /x && bash -e -o pipefail -c 'tclsh benches/stage1_step_post.tcl step.txt step_half.txt 1.12e-6 1.2e-6'\n"
+test step-drift {a drift of either sign lies on the line and leaves the same error} -setup {
+    set folder [makeDirectory plots_step_drift]
+    step_folder [file join $folder falling] $step_command -80.0
+    step_folder [file join $folder rising] $step_command 80.0
 } -body {
-    set figure [plots::stage1_step [file join $folder ss_cold]]
-    near [dict get [lindex [dict get [lindex [dict get $figure panels] 1] series] end] y] -0.6538 1e-3
+    list [near [lindex [step_error [plots::stage1_step [file join $folder falling]]] 1] [expr {-800 * exp(-6)}] 1e-4] \
+        [near [lindex [step_error [plots::stage1_step [file join $folder rising]]] 1] [expr {-800 * exp(-6)}] 1e-4]
 } -cleanup {
-    removeDirectory plots_step_half
-} -result 1
+    removeDirectory plots_step_drift
+} -result {1 1}
 
-test step-no-times {a post command without the times fails} -setup {
+test step-not-settled {a record still moving in the settled window fails} -setup {
+    set folder [makeDirectory plots_step_moving]
+    step_folder [file join $folder ss_cold] "tclsh benches/stage1_step_post.tcl step.txt step_half.txt 1.12e-6 1.2e-6 2e-6 5e-6\n"
+} -body {
+    plots::stage1_step [file join $folder ss_cold]
+} -cleanup {
+    removeDirectory plots_step_moving
+} -returnCodes error -match glob -result {measure: the record is not settled from 2e-6 to * uV off its line)}
+
+test step-no-window {a post command without the settled window fails} -setup {
     set folder [makeDirectory plots_step_garbled]
-    step_folder [file join $folder ss_cold] "tclsh benches/stage1_step_post.tcl step.txt\n"
+    step_folder [file join $folder ss_cold] "tclsh benches/stage1_step_post.tcl step.txt step_half.txt 1.12e-6 1.2e-6\n"
 } -body {
     plots::stage1_step [file join $folder ss_cold]
 } -cleanup {
     removeDirectory plots_step_garbled
-} -returnCodes error -match glob -result {plots: *post.log.cmd gives no step and settling time}
+} -returnCodes error -match glob -result {plots: *post.log.cmd gives no step and settling time and settled window}
 
 # noise
 test noise-referred {densities over the mid-band gain, parts in order of size} -setup {
@@ -253,7 +270,7 @@ test make-unknown {an unknown plot fails} -setup {
 
 test make-step {the step plot is written from a run folder} -setup {
     set folder [makeDirectory plots_make]
-    step_folder [file join $folder spec stage1_step ss_cold] "tclsh benches/stage1_step_post.tcl step.txt 1.12e-6 1.2e-6\n"
+    step_folder [file join $folder spec stage1_step ss_cold] $step_command
 } -body {
     plots::make $folder stage1_step [file join $folder doc]
     file size [file join $folder doc stage1_step_ss_cold.png]
