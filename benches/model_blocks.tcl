@@ -281,7 +281,8 @@ save v(fd) v(col)
     dict create follower_gain $gain fd_drift $drift dark_step [expr {-$gain * $drift}]
 }
 
-# one of the project's testbench decks on this run's header and netlist, in folder, and what its post prints
+# one of the project's testbench decks on this run's header and netlist, in folder, and what its post prints.
+# The deck is written as run.sp, the name it has in signoff's own run folders, because a post may read it.
 proc blocks::testbench {folder name post arguments} {
     variable root
     file mkdir $folder
@@ -290,7 +291,7 @@ proc blocks::testbench {folder name post arguments} {
     close $handle
     set text "tetra-readout: $name testbench\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     append text [join [lrange $lines 1 end] \n]
-    simulate $folder $name $text
+    simulate $folder run $text
 
     set saved $::env(SIGNOFF_DIR)
     set ::env(SIGNOFF_DIR) $folder
@@ -312,7 +313,7 @@ proc blocks::figure {report name} {
 # the noise testbench's circuit and its post, which refers the read noise to the follower gate
 # and to OUTR minus OUTS; its arguments are the cds interval and the sample-and-hold capacitance
 proc blocks::noise {folder} {
-    set report [testbench $folder noise noise_post.tcl {1.5e-6 0.5e-12}]
+    set report [testbench [file join $folder noise] noise noise_post.tcl {1.5e-6 0.5e-12}]
     dict create read_noise [expr {1e-6 * [figure $report read_noise_uv]}] chain_gain [figure $report chain_gain] \
         output_noise [expr {1e-6 * [figure $report output_noise_uv]}]
 }

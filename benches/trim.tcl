@@ -103,7 +103,7 @@ if {[catch {exec ngspice -b trim.sp -o trim.log 2>@1} message]} {
 # the read-noise testbench, which sizes the decision noise of the search on the model
 set report [blocks::testbench [file join $folder comparator] comparator comparator_post.tcl {}]
 set comparator_offset [expr {1e-3 * [blocks::figure $report offset_mv]}]
-set decision_noise [dict get [blocks::noise [file join $folder noise]] output_noise]
+set decision_noise [dict get [blocks::noise $folder] output_noise]
 file delete [file join $folder noise noise.txt]
 puts "decision_noise_mv = [format %.4f [expr {1e3 * $decision_noise}]]"
 

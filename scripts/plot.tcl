@@ -239,19 +239,42 @@ proc plot::panel {panel left top right bottom} {
     set map(y) [list $low(y) $high(y) $log(y) $bottom $top]
     set lines {}
 
+    # names in place of the x tick labels, set on two rows where they would overlap
+    set names [option $panel xnames {}]
+    set rows 1
+    if {[llength $names] > 0} {
+        if {[llength $names] != [llength $ticks(x)]} {
+            error "plot: [llength $names] x names for [llength $ticks(x)] x ticks"
+        }
+        set longest [tcl::mathfunc::max {*}[lmap name $names {string length $name}]]
+        set pixels [lmap tick $ticks(x) {position $tick {*}$map(x)}]
+        foreach a [lrange $pixels 0 end-1] b [lrange $pixels 1 end] {
+            if {abs($b - $a) < 7 * $longest + 8} {
+                set rows 2
+            }
+        }
+    }
+
     # grid and ticks
     foreach axis {x y} {
         set step [expr {[llength $ticks($axis)] > 1 ? abs([lindex $ticks($axis) 1] - [lindex $ticks($axis) 0]) : 1.0}]
+        set index -1
         foreach tick $ticks($axis) {
+            incr index
             if {$tick < $low($axis) || $tick > $high($axis)} {
                 continue
             }
             set at [position $tick {*}$map($axis)]
             set name [label $tick $log($axis) $step]
             if {$axis eq "x"} {
+                set below 18
+                if {[llength $names] > 0} {
+                    set name [lindex $names $index]
+                    set below [expr {$rows == 2 && $index % 2 ? 31 : 18}]
+                }
                 lappend lines [format {<line x1="%.2f" y1="%s" x2="%.2f" y2="%s" %s/>} $at $top $at $bottom [stroke #dddddd 1]]
                 lappend lines [format {<line x1="%.2f" y1="%s" x2="%.2f" y2="%s" %s/>} $at $bottom $at [expr {$bottom + 5}] [stroke black 1]]
-                lappend lines [text $at [expr {$bottom + 18}] 12 middle $name]
+                lappend lines [text $at [expr {$bottom + $below}] 12 middle $name]
             } else {
                 lappend lines [format {<line x1="%s" y1="%.2f" x2="%s" y2="%.2f" %s/>} $left $at $right $at [stroke #dddddd 1]]
                 lappend lines [format {<line x1="%s" y1="%.2f" x2="%s" y2="%.2f" %s/>} [expr {$left - 5}] $at $left $at [stroke black 1]]
@@ -347,7 +370,7 @@ proc plot::panel {panel left top right bottom} {
         [expr {$right - $left}] [expr {$bottom - $top}] [stroke black 1]]
     lappend lines [text $left [expr {$top - 8}] 13 start [option $panel ylabel {}]]
     if {[dict exists $panel xlabel]} {
-        lappend lines [text [expr {0.5 * ($left + $right)}] [expr {$bottom + 36}] 13 middle [dict get $panel xlabel]]
+        lappend lines [text [expr {0.5 * ($left + $right)}] [expr {$bottom + ($rows == 2 ? 46 : 36)}] 13 middle [dict get $panel xlabel]]
     }
 
     # legend

@@ -120,6 +120,23 @@ test legend {named series are listed, unnamed ones are not} -body {
 } -result {volts first second}
 
 # bad input
+test xnames {names stand for the x tick labels, on one row where they fit} -body {
+    set svg [plot::svg [one_panel [dict create xrange {0 4} xticks {1 2 3} xnames {total ota_fc bias} \
+        series [list [dict create x {1 2 3} y {3 2 1} style bar width 0.5]]]]]
+    lmap {- x y name} [regexp -all -inline {<text x="([0-9.]+)" y="([0-9.]+)"[^>]*text-anchor="middle">([a-z_]+)<} $svg] {list $x $y $name}
+} -result {{209.0 370.0 total} {346.0 370.0 ota_fc} {483.0 370.0 bias}}
+
+test xnames-crowded {names that would overlap alternate between two rows} -body {
+    set svg [plot::svg [one_panel [dict create xrange {0 11} xticks {1 2 3 4 5 6 7 8 9 10} \
+        xnames {total ota_fc column_source ota_5t bias pixel buffer stage2 sample_hold comparator} \
+        series [list [dict create x {1 10} y {1 2}]]]]]
+    lmap {- y name} [regexp -all -inline {<text x="[0-9.]+" y="([0-9.]+)"[^>]*text-anchor="middle">([a-z_0-9]+)<} $svg] {set y}
+} -result {370.0 383.0 370.0 383.0 370.0 383.0 370.0 383.0 370.0 383.0}
+
+test xnames-count {names that do not match the ticks fail} -body {
+    plot::svg [one_panel [dict create xrange {0 4} xticks {1 2 3} xnames {total bias} series [list [dict create x {1 2} y {1 2}]]]]
+} -returnCodes error -result {plot: 2 x names for 3 x ticks}
+
 test series-empty {an empty series fails} -body {
     plot::svg [one_panel [dict create series [list [dict create name empty x {} y {}]]]]
 } -returnCodes error -result {plot: series empty needs as many x as y, one or more}
