@@ -14,8 +14,18 @@ namespace eval plots {
         histogram {histogram/tt/histogram.txt histogram/tt/header.spice histogram/tt/cells.spice}
         calibration_n {trim/tt_sample_1/command.log trim/ss_cold_sample_1/command.log
             trim/ff_hot_sample_1/command.log}
+        noise_parts {noise/tt_temp_27/post.log noise/tt_temp_27/run.sp noise/tt_temp_27/cells.spice
+            noise/tt_temp_85/post.log noise/tt_temp_85/run.sp noise/tt_temp_85/cells.spice}
     }
-    variable order {stage1_step noise transfer histogram calibration_n}
+    variable order {stage1_step noise transfer histogram calibration_n noise_parts noise_gain}
+
+    # read noise against stage 1's gain, from test copies outside the signoff run (make noise-gain)
+    variable gain_table [file join $root build noise_gain noise_gain.txt]
+
+    # "A Low-Noise Signal Readout Circuit Using Double-Stage Noise Cancelling Architecture for
+    # CMOS Image Sensors", Section IV: read noise of a single stage, and at a first-stage gain of 16
+    variable paper_single_uv 250.0
+    variable paper_gain_16_uv 34.2
 }
 
 # a table whose header must name exactly these columns; returns one list a column
@@ -31,32 +41,56 @@ proc plots::read_columns {path names} {
     return $columns
 }
 
-# corner and netlists of a run folder, from its deck or header and its cells
-proc plots::run_label {folder} {
+# process, supply and temperature of a run folder, from its deck or header
+proc plots::conditions {folder} {
     set deck [file join $folder run.sp]
     if {![file exists $deck]} {
         set deck [file join $folder header.spice]
     }
     set text [measure::read_text $deck]
-    if {[regexp {corners/(\w+)\.spice} $text -> process]
-        && [regexp {\n\.temp (\S+)} $text -> temperature]
-        && [regexp {\n\.param vdd=(\S+)} $text -> supply]} {
-        set conditions "$process, $supply V, $temperature C"
-    } else {
+    if {![regexp {corners/(\w+)\.spice} $text -> process]
+        || ![regexp {\n\.temp (\S+)} $text -> temperature]
+        || ![regexp {\n\.param vdd=(\S+)} $text -> supply]} {
         error "plots: $deck names no corner"
     }
+    return [list $process $supply $temperature]
+}
 
+# the blocks of a run folder that were simulated from their extracted layout
+proc plots::netlists {folder} {
     set cells [measure::read_text [file join $folder cells.spice]]
     if {![regexp {^\* The cells of bench} $cells]} {
         error "plots: [file join $folder cells.spice] is not a list of a bench's cells"
     }
     set extracted [lmap {- cell} [regexp -all -inline -line {^\* (\w+), extracted} $cells] {set cell}]
     if {[llength $extracted] == 0} {
-        set netlists "every block from its schematic"
-    } else {
-        set netlists "[join $extracted {, }] extracted, other blocks schematic"
+        return "every block from its schematic"
     }
-    return "[file tail $folder] ($conditions); $netlists"
+    return "[join $extracted {, }] extracted, other blocks schematic"
+}
+
+# corner and netlists of a run folder
+proc plots::run_label {folder} {
+    lassign [conditions $folder] process supply temperature
+    return "[file tail $folder] ($process, $supply V, $temperature C); [netlists $folder]"
+}
+
+# figures that a post printed, one "name = value" a line
+proc plots::printed {path} {
+    set figures [dict create]
+    foreach line [split [measure::read_text $path] \n] {
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "plots: $path: not a figure: $line"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "plots: $path prints no figure"
+    }
+    return $figures
 }
 
 proc plots::stage1_step {folder} {
@@ -247,14 +281,150 @@ proc plots::calibration_n {trim label {counts {1 3 15 63}} {budget 0.4}} {
             xlabel "decisions per step, N" ylabel "sigma of a normal dark read (mV)" series $series]]]
 }
 
+# each block's part of the read noise beside the total, one bar a run. The parts are the
+# post's noise_<block>_uv lines and its held samples, which add in power to read_noise_uv.
+proc plots::noise_parts {folders} {
+    set runs {}
+    foreach folder $folders {
+        set path [file join $folder post.log]
+        set figures [printed $path]
+        if {![dict exists $figures read_noise_uv]} {
+            error "plots: $path prints no read_noise_uv"
+        }
+        set total [dict get $figures read_noise_uv]
+        set parts [dict create]
+        dict for {name value} $figures {
+            if {[regexp {^noise_(\w+)_uv$} $name -> part] && $part ne "tracking"} {
+                dict set parts $part $value
+            }
+        }
+        if {[dict size $parts] == 0} {
+            error "plots: $path prints no part of the read noise"
+        }
+        set sum [expr {sqrt([tcl::mathop::+ {*}[lmap value [dict values $parts] {expr {$value ** 2}}]])}]
+        if {abs($sum - $total) > 0.05 * $total} {
+            error "plots: the parts in $path add to [format %.2f $sum] uV in power, not to its read noise of $total uV"
+        }
+        lappend runs [list $folder $total $parts]
+    }
+
+    # parts in order of size in the first run; every run must print the same ones
+    set first [lindex $runs 0 2]
+    set names [lmap pair [lsort -real -decreasing -index 1 [lmap {name value} $first {list $name $value}]] {lindex $pair 0}]
+    foreach run $runs {
+        lassign $run folder total parts
+        if {[lsort [dict keys $parts]] ne [lsort $names]} {
+            error "plots: [file join $folder post.log] prints the parts [lsort [dict keys $parts]], not [lsort $names]"
+        }
+    }
+
+    set width [expr {0.8 / [llength $runs]}]
+    set series {}
+    set conditions {}
+    set index 0
+    foreach run $runs {
+        lassign $run folder total parts
+        lassign [conditions $folder] process supply temperature
+        lappend conditions "$process, $supply V, $temperature C"
+        set offset [expr {($index - 0.5 * ([llength $runs] - 1)) * $width}]
+        set xs [list [expr {1 + $offset}]]
+        set ys [list $total]
+        set position 2
+        foreach name $names {
+            lappend xs [expr {$position + $offset}]
+            lappend ys [dict get $parts $name]
+            incr position
+        }
+        lappend series [dict create name "$temperature C" x $xs y $ys style bar width $width]
+        incr index
+    }
+    set ticks [lmap name [concat total $names] {expr {[lsearch [concat total $names] $name] + 1}}]
+    set labels [concat total [lmap name $names {string map {held_samples {held samples}} $name}]]
+    return [dict create width 900 title "Read noise at the follower gate by block" \
+        caption "[join $conditions { and }]; [netlists [lindex $folders 0]]" \
+        panels [list [dict create xrange [list 0.4 [expr {[llength $ticks] + 0.6}]] xticks $ticks xnames $labels \
+            ylabel "part of the read noise, added in power (uV)" series $series]]]
+}
+
+# one row of the gain table from a noise run: stage 1's unit count, read from the run's own
+# netlist, must be the gain asked for, and the run must be at tt and 27 C on schematics alone
+proc plots::gain_row {gain folder} {
+    lassign [conditions $folder] process supply temperature
+    if {$process ne "tt" || $temperature != 27} {
+        error "plots: $folder ran at $process and $temperature C, not at tt and 27 C"
+    }
+    if {[netlists $folder] ne "every block from its schematic"} {
+        error "plots: $folder holds extracted blocks; every gain must run from the schematics"
+    }
+    set cells [measure::read_text [file join $folder cells.spice]]
+    if {![regexp {\n\.subckt stage1 (.*?)\n\.ends} $cells -> stage1]} {
+        error "plots: [file join $folder cells.spice] holds no stage1"
+    }
+    set units [llength [regexp -all -inline -line {^\S+ X1 COL sky130_fd_pr__cap_mim_m3_1 } $stage1]]
+    if {$units != $gain} {
+        error "plots: stage1 in $folder holds $units units of C1, not $gain"
+    }
+    set figures [printed [file join $folder post.log]]
+    set row [list $gain]
+    foreach name {read_noise_uv chain_gain out1_gain} {
+        if {![dict exists $figures $name]} {
+            error "plots: [file join $folder post.log] prints no $name"
+        }
+        lappend row [dict get $figures $name]
+    }
+    return $row
+}
+
+proc plots::write_gain_table {path runs} {
+    set rows [lsort -real -index 0 [lmap {gain folder} $runs {gain_row $gain $folder}]]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle " gain read_noise_uv chain_gain out1_gain"
+    foreach row $rows {
+        puts $handle " [join $row { }]"
+    }
+    close $handle
+    return $path
+}
+
+# read noise against stage 1's gain, with the paper's figures beside it
+proc plots::noise_gain {path} {
+    variable paper_single_uv
+    variable paper_gain_16_uv
+    lassign [read_columns $path {gain read_noise_uv chain_gain out1_gain}] gains noises
+    if {[llength $gains] < 2 || [llength [lsort -unique -real $gains]] != [llength $gains]} {
+        error "plots: $path needs two gains or more, each once"
+    }
+    set xrange {1 32}
+    set xticks {1 2 4 8 16 32}
+    return [dict create width 900 title "Read noise against the first stage's gain" \
+        caption "paper: \"A Low-Noise Signal Readout Circuit Using Double-Stage Noise Cancelling Architecture for CMOS Image Sensors\", Section IV" \
+        panels [list [dict create xlog 1 ylog 1 xrange $xrange xticks $xticks \
+            yrange [plot::range [concat $noises $paper_single_uv $paper_gain_16_uv] 1] legend {top right} \
+            xlabel "first stage's gain, C1 over C2 (tt, 1.8 V, 27 C, every block from its schematic)" \
+            ylabel "read noise at the follower gate (uV)" series [list \
+            [dict create name "this channel" x $gains y $noises style linepoints] \
+            [dict create name "paper, single stage, [format %g $paper_single_uv] uV" x $xrange y [list $paper_single_uv $paper_single_uv] \
+                style dash color #555555] \
+            [dict create name "paper, gain of 16, [format %g $paper_gain_16_uv] uV" x {16} y [list $paper_gain_16_uv] style points \
+                color #c0392b]]]]]
+}
+
 proc plots::make {folder names out} {
     variable inputs
     variable order
+    variable gain_table
     set spec [file join $folder spec]
     set missing {}
     foreach name $names {
-        if {![dict exists $inputs $name]} {
+        if {$name ni $order} {
             error "plots: no plot named $name (plots: $order)"
+        }
+        if {$name eq "noise_gain"} {
+            if {![file exists $gain_table]} {
+                lappend missing "noise_gain needs $gain_table (make noise-gain)"
+            }
+            continue
         }
         foreach input [dict get $inputs $name] {
             if {![file exists [file join $spec $input]]} {
@@ -291,6 +461,13 @@ proc plots::make {folder names out} {
                 set trim [file join $spec trim]
                 set made [list [calibration_n $trim "model's search on transistor figures, first stage extracted"] \
                     calibration_n.png]
+            }
+            noise_parts {
+                set made [list [noise_parts [list [file join $spec noise tt_temp_27] [file join $spec noise tt_temp_85]]] \
+                    noise_parts.png]
+            }
+            noise_gain {
+                set made [list [noise_gain $gain_table] noise_gain.png]
             }
         }
         foreach {figure file} $made {

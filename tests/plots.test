@@ -185,6 +185,177 @@ test noise-no-devices {a spectrum with no device's part fails} -setup {
     removeDirectory plots_noise_total
 } -returnCodes error -match glob -result {measure: the noise table holds no device's noise}
 
+# noise by block
+proc parts_folder {folder temperature figures} {
+    deck $folder
+    write [file join $folder run.sp] "* run at tt\n.include /pdk/corners/tt.spice\n.temp $temperature\n.param vdd=1.8\n"
+    set text ""
+    foreach {name value} $figures {
+        append text "$name = $value\n"
+    }
+    write [file join $folder post.log] $text
+}
+
+# parts of 3, 4 and 12 uV add in power to 13 uV
+set parts_27 {chain_gain 10.983 noise_ota_fc_uv 12.00 noise_bias_uv 3.00 noise_tracking_uv 12.37 noise_held_samples_uv 4.00 read_noise_uv 13.00}
+set parts_85 {chain_gain 10.813 noise_ota_fc_uv 4.00 noise_bias_uv 12.00 noise_tracking_uv 12.65 noise_held_samples_uv 3.00 read_noise_uv 13.00}
+
+proc bars {figure} {
+    set panel [lindex [dict get $figure panels] 0]
+    list [dict get $panel xnames] {*}[lmap one [dict get $panel series] {list [dict get $one name] [dict get $one y]}]
+}
+
+test parts-bars {the total, then each part in order of size, one bar a run} -setup {
+    set folder [makeDirectory plots_parts]
+    parts_folder [file join $folder tt_temp_27] 27 $parts_27
+    parts_folder [file join $folder tt_temp_85] 85 $parts_85
+} -body {
+    bars [plots::noise_parts [list [file join $folder tt_temp_27] [file join $folder tt_temp_85]]]
+} -cleanup {
+    removeDirectory plots_parts
+} -result {{total ota_fc {held samples} bias} {{27 C} {13.00 12.00 4.00 3.00}} {{85 C} {13.00 4.00 3.00 12.00}}}
+
+test parts-order {the first run sets the order, in the other order too} -setup {
+    set folder [makeDirectory plots_parts_order]
+    parts_folder [file join $folder tt_temp_27] 27 $parts_27
+    parts_folder [file join $folder tt_temp_85] 85 $parts_85
+} -body {
+    bars [plots::noise_parts [list [file join $folder tt_temp_85] [file join $folder tt_temp_27]]]
+} -cleanup {
+    removeDirectory plots_parts_order
+} -result {{total bias ota_fc {held samples}} {{85 C} {13.00 12.00 4.00 3.00}} {{27 C} {13.00 3.00 12.00 4.00}}}
+
+test parts-sum {parts that do not add up to the total in power fail} -setup {
+    set folder [makeDirectory plots_parts_sum]
+    parts_folder [file join $folder tt_temp_27] 27 [dict replace $parts_27 read_noise_uv 26.00]
+} -body {
+    plots::noise_parts [list [file join $folder tt_temp_27]]
+} -cleanup {
+    removeDirectory plots_parts_sum
+} -returnCodes error -match glob -result {plots: the parts in *post.log add to 13.00 uV in power, not to its read noise of 26.00 uV}
+
+test parts-different {runs that print different parts fail} -setup {
+    set folder [makeDirectory plots_parts_different]
+    parts_folder [file join $folder tt_temp_27] 27 $parts_27
+    parts_folder [file join $folder tt_temp_85] 85 {noise_ota_fc_uv 12.00 noise_pixel_uv 3.00 noise_held_samples_uv 4.00 read_noise_uv 13.00}
+} -body {
+    plots::noise_parts [list [file join $folder tt_temp_27] [file join $folder tt_temp_85]]
+} -cleanup {
+    removeDirectory plots_parts_different
+} -returnCodes error -match glob -result {plots: *tt_temp_85/post.log prints the parts held_samples ota_fc pixel, not bias held_samples ota_fc}
+
+test parts-no-total {a log without read_noise_uv fails} -setup {
+    set folder [makeDirectory plots_parts_total]
+    parts_folder [file join $folder tt_temp_27] 27 [dict remove $parts_27 read_noise_uv]
+} -body {
+    plots::noise_parts [list [file join $folder tt_temp_27]]
+} -cleanup {
+    removeDirectory plots_parts_total
+} -returnCodes error -match glob -result {plots: *post.log prints no read_noise_uv}
+
+test parts-garbled {a line that is no figure fails} -setup {
+    set folder [makeDirectory plots_parts_garbled]
+    parts_folder [file join $folder tt_temp_27] 27 $parts_27
+    write [file join $folder tt_temp_27 post.log] "read_noise_uv = 13.00\nnoise_ota_fc_uv = n/a\n"
+} -body {
+    plots::noise_parts [list [file join $folder tt_temp_27]]
+} -cleanup {
+    removeDirectory plots_parts_garbled
+} -returnCodes error -match glob -result {plots: *post.log: not a figure: noise_ota_fc_uv = n/a}
+
+test parts-missing {a run without its log fails} -setup {
+    set folder [makeDirectory plots_parts_missing]
+    deck [file join $folder tt_temp_27]
+} -body {
+    plots::noise_parts [list [file join $folder tt_temp_27]]
+} -cleanup {
+    removeDirectory plots_parts_missing
+} -returnCodes error -match glob -result {measure: cannot read *post.log}
+
+# read noise against stage 1's gain
+proc gain_folder {folder units {temperature 27} {extracted 0}} {
+    parts_folder $folder $temperature [list read_noise_uv [expr {1600.0 / $units}] chain_gain [expr {0.7 * $units}] out1_gain [expr {0.85 * $units}]]
+    set text "* The cells of bench noise\n[expr {$extracted ? "* stage1, extracted by Magic\n" : ""}]* bias\n"
+    append text ".subckt stage1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS\n"
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        append text "XC1_$unit X1 COL sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9\n"
+    }
+    append text "XC2 X1 OUT1 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9\n.ends\n.subckt bias IBIAS VSS\nXC9 X1 COL sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9\n.ends\n"
+    write [file join $folder cells.spice] $text
+}
+
+test gain-table {rows of the gain table in order of gain} -setup {
+    set folder [makeDirectory plots_gain]
+    foreach units {16 2 8} {
+        gain_folder [file join $folder c1_$units] $units
+    }
+} -body {
+    set path [plots::write_gain_table [file join $folder noise_gain.txt] \
+        [list 16 [file join $folder c1_16] 2 [file join $folder c1_2] 8 [file join $folder c1_8]]]
+    lassign [plots::read_columns $path {gain read_noise_uv chain_gain out1_gain}] gains noises
+    list $gains $noises
+} -cleanup {
+    removeDirectory plots_gain
+} -result {{2 8 16} {800.0 200.0 100.0}}
+
+test gain-units {a run whose stage1 holds another count of units fails} -setup {
+    set folder [makeDirectory plots_gain_units]
+    gain_folder [file join $folder c1_4] 8
+} -body {
+    plots::gain_row 4 [file join $folder c1_4]
+} -cleanup {
+    removeDirectory plots_gain_units
+} -returnCodes error -match glob -result {plots: stage1 in *c1_4 holds 8 units of C1, not 4}
+
+test gain-extracted {a run with an extracted block fails} -setup {
+    set folder [makeDirectory plots_gain_extracted]
+    gain_folder [file join $folder c1_16] 16 27 1
+} -body {
+    plots::gain_row 16 [file join $folder c1_16]
+} -cleanup {
+    removeDirectory plots_gain_extracted
+} -returnCodes error -match glob -result {plots: *c1_16 holds extracted blocks; every gain must run from the schematics}
+
+test gain-hot {a run at 85 C fails} -setup {
+    set folder [makeDirectory plots_gain_hot]
+    gain_folder [file join $folder c1_16] 16 85
+} -body {
+    plots::gain_row 16 [file join $folder c1_16]
+} -cleanup {
+    removeDirectory plots_gain_hot
+} -returnCodes error -match glob -result {plots: *c1_16 ran at tt and 85 C, not at tt and 27 C}
+
+test gain-plot {the curve, the paper's single stage and its figure at a gain of 16} -setup {
+    set path [makeFile " gain read_noise_uv chain_gain out1_gain\n 2 529.68 1.382 1.695\n 16 102.47 10.999 13.492\n" gain.txt]
+} -body {
+    set figure [plots::noise_gain $path]
+    lmap one [dict get [lindex [dict get $figure panels] 0] series] {list [dict get $one x] [dict get $one y]}
+} -result {{{2 16} {529.68 102.47}} {{1 32} {250.0 250.0}} {16 34.2}}
+
+test gain-one-row {a table of one gain fails} -setup {
+    set path [makeFile " gain read_noise_uv chain_gain out1_gain\n 16 102.47 10.999 13.492\n" gain.txt]
+} -body {
+    plots::noise_gain $path
+} -returnCodes error -match glob -result {plots: *gain.txt needs two gains or more, each once}
+
+test gain-repeated {a gain given twice fails} -setup {
+    set path [makeFile " gain read_noise_uv chain_gain out1_gain\n 16 102.47 10.999 13.492\n 16 99.0 10.999 13.492\n" gain.txt]
+} -body {
+    plots::noise_gain $path
+} -returnCodes error -match glob -result {plots: *gain.txt needs two gains or more, each once}
+
+test gain-garbled {a field that is no number fails} -setup {
+    set path [makeFile " gain read_noise_uv chain_gain out1_gain\n 2 529.68 1.382 1.695\n 16 n/a 10.999 13.492\n" gain.txt]
+} -body {
+    plots::noise_gain $path
+} -returnCodes error -match glob -result {*line 3: not a number: n/a}
+
+test gain-columns {a table of other columns fails} -setup {
+    set path [makeFile " gain read_noise_uv\n 2 529.68\n 16 102.47\n" gain.txt]
+} -body {
+    plots::noise_gain $path
+} -returnCodes error -match glob -result {*expected gain read_noise_uv chain_gain out1_gain}
+
 # tables of the model's runs
 test transfer-error {model minus transistors in millivolts} -body {
     lassign [plots::transfer [file join $cases plots_transfer.txt] test] transfer error
@@ -260,13 +431,24 @@ test make-missing {missing inputs are named before anything is drawn} -setup {
     removeDirectory plots_missing
 } -returnCodes error -match glob -result {plots: missing inputs:*noise needs *noise.txt*histogram needs *histogram.txt*name the plots to make*}
 
+test make-gain-missing {a missing gain table names the target that writes it} -setup {
+    set folder [makeDirectory plots_gain_missing]
+    set saved $plots::gain_table
+    set plots::gain_table [file join $folder noise_gain.txt]
+} -body {
+    plots::make $folder noise_gain [file join $folder doc]
+} -cleanup {
+    set plots::gain_table $saved
+    removeDirectory plots_gain_missing
+} -returnCodes error -match glob -result {plots: missing inputs:*noise_gain needs *noise_gain.txt (make noise-gain)*}
+
 test make-unknown {an unknown plot fails} -setup {
     set folder [makeDirectory plots_unknown]
 } -body {
     plots::make $folder {spectrum} [file join $folder doc]
 } -cleanup {
     removeDirectory plots_unknown
-} -returnCodes error -result {plots: no plot named spectrum (plots: stage1_step noise transfer histogram calibration_n)}
+} -returnCodes error -result {plots: no plot named spectrum (plots: stage1_step noise transfer histogram calibration_n noise_parts noise_gain)}
 
 test make-step {the step plot is written from a run folder} -setup {
     set folder [makeDirectory plots_make]
