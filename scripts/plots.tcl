@@ -148,9 +148,9 @@ proc plots::stage1_step {folder} {
         [dict create x $xrange y [list -$band -$band] style dash color #2e8b57] \
         [dict create name "[format %.2f $error_mv] mV at [format %.2f $sample_us] us" \
             x [list $sample_us] y [list $error_mv] style points color #c0392b]]]
-    return [dict create height 480 \
+    return [dict create width 800 height 480 \
         title "Stage 1 output step, sampled [format %.1f [expr {1e6 * $settle_time}]] us after PHI2" \
-        caption "[run_label $folder]; line fitted from [format %.1f [expr {1e6 * $settled_start}]] us to the end" \
+        caption "[run_label $folder]; line fitted from [format %.1f [expr {1e6 * $settled_start}]] us on" \
         panels [list $whole $detail]]
 }
 
