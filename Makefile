@@ -39,25 +39,7 @@ crossings: rtl
 # test copies of the project with a patch from tests/cases, run outside CI
 # threshold-shift: a +1 mV comparator threshold, calibration must still count
 # short-sinks: 1 um column and folding sinks, their 1/f noise in the read noise
-# # Every gain runs from the schematics, because the drawn stage1 holds 16 units. The lower gains
-# miss read_noise by design, so each run's exit status is passed over and the table's writer
-# judges the runs from what they printed.
-NOISE_GAIN_RUN := build/signoff/channel.sim.noise/spec/noise/tt_temp_27.0
-
-noise-gain: rtl
-	rm -rf build/noise_gain
-	for units in 2 4 8; do \
-		$(MAKE) test-copy NAME=stage1_c1_$${units}_units BENCH=noise CORNERS=tt \
-			SIM_FLAGS="--schematic --at temp=27" || true; \
-	done
-	signoff sim signoff/channel.toml noise --corner tt --schematic --at temp=27 --out build/noise_gain/c1_16_units || true
-	tclsh scripts/noise_gain.tcl build/noise_gain/noise_gain.txt \
-		2 build/test_copy/stage1_c1_2_units/$(NOISE_GAIN_RUN) \
-		4 build/test_copy/stage1_c1_4_units/$(NOISE_GAIN_RUN) \
-		8 build/test_copy/stage1_c1_8_units/$(NOISE_GAIN_RUN) \
-		16 build/noise_gain/c1_16_units/spec/noise/tt_temp_27.0
-
-tolerance: reltol halved in every transient testbench, whose figures must not move
+# tolerance: reltol halved in every transient testbench, whose figures must not move
 # bias-low, bias-high: IBIAS 10% low or high in stage1_step, at the two hot crossings
 # model-gain-error: the model's first-stage gain 1% high, which model_agreement must catch
 # noise-gain: read noise with C1 of 2, 4 and 8 units beside the project's 16, for the noise_gain plot
@@ -83,6 +65,24 @@ model-gain-error:
 
 tolerance:
 	$(MAKE) test-copy NAME=half_reltol BENCH="stage1_step comparator trim channel model" CORNERS=ff_hot
+
+# Every gain runs from the schematics, because the drawn stage1 holds 16 units. The lower gains
+# miss read_noise by design, so each run's exit status is passed over and the table's writer
+# judges the runs from what they printed.
+NOISE_GAIN_RUN := build/signoff/channel.sim.noise/spec/noise/tt_temp_27.0
+
+noise-gain: rtl
+	rm -rf build/noise_gain
+	for units in 2 4 8; do \
+		$(MAKE) test-copy NAME=stage1_c1_$${units}_units BENCH=noise CORNERS=tt \
+			SIM_FLAGS="--schematic --at temp=27" || true; \
+	done
+	signoff sim signoff/channel.toml noise --corner tt --schematic --at temp=27 --out build/noise_gain/c1_16_units || true
+	tclsh scripts/noise_gain.tcl build/noise_gain/noise_gain.txt \
+		2 build/test_copy/stage1_c1_2_units/$(NOISE_GAIN_RUN) \
+		4 build/test_copy/stage1_c1_4_units/$(NOISE_GAIN_RUN) \
+		8 build/test_copy/stage1_c1_8_units/$(NOISE_GAIN_RUN) \
+		16 build/noise_gain/c1_16_units/spec/noise/tt_temp_27.0
 
 test-copy: rtl
 	rm -rf build/test_copy/$(NAME) && mkdir -p build/test_copy/$(NAME)/build
