@@ -18,7 +18,7 @@ CCOL COL 0 1p ; column line and the other pixels on it, an estimate
 XBIAS IBIAS IB_COL IB_OTA1 IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
 XSINK COL IB_COL PHI1 VDD VSS column_source
 XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
-XA1 REF1 X1 OUT1 IB_OTA1 VDD VSS ota_fc
+XA1 REF1 X1 OUT1 IB_OTA1 PHI1 VDD VSS ota_fc
 XTRIM X1 CODE0 CODE1 CODE2 CODE3 CODE4 TRIM VTL VTH VDD VSS trim_dac
 XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI4 PHI4B VDD VSS stage2
 XA2 REF2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
@@ -38,6 +38,11 @@ RREF REF1 VREF1 1e9 noisy=0
 RREF2 REF2 VCM2 1e9 noisy=0
 * the sink's gate is held through the read; this stands in for the sample taken in phi1
 RHOLD xsink.gate IB_COL 1e9 noisy=0
+* ota_fc's bias gates are held in the same way
+RHOLD_SINKS xa1.sinkgate IB_OTA1 1e9 noisy=0
+RHOLD_TAIL xa1.tailgate xa1.pbias 1e9 noisy=0
+RHOLD_PCAS xa1.pcash xa1.pcas 1e9 noisy=0
+RHOLD_NCAS xa1.ncash xa1.ncas 1e9 noisy=0
 
 * static phases
 VRSTB RSTB 0 {vdd}

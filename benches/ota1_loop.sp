@@ -23,7 +23,7 @@ VTRIM TRIM VSS 0
 * stage 1, loop broken at the OTA's inverting input
 * a voltage and then a current are injected there, so the loop gain keeps the input pair's gate on X1
 XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
-XA1 REF1 INM OUT1 IBN VDD VSS ota_fc
+XA1 REF1 INM OUT1 IBN PHI1 VDD VSS ota_fc
 VINJECT INM X1 DC 0 AC {vac}
 IINJECT 0 INM DC 0 AC {iac}
 XTRIM X1 VSS VSS VSS VSS CODE_HIGH TRIM VTL VTH VDD VSS trim_dac
@@ -32,6 +32,11 @@ XTRIM X1 VSS VSS VSS VSS CODE_HIGH TRIM VTL VTH VDD VSS trim_dac
 * 1 Gohm rather than more, because ngspice's gmin on the junctions at X1 and REF1 would otherwise pull both nodes.
 RDC_X1 OUT1 X1 1g
 RDC_REF1 VREF1 REF1 1g
+* ota_fc's held bias gates, which the amplify phase leaves floating
+RDC_SINKS IBN XA1.SINKGATE 1g
+RDC_TAIL XA1.PBIAS XA1.TAILGATE 1g
+RDC_PCAS XA1.PCAS XA1.PCASH 1g
+RDC_NCAS XA1.NCAS XA1.NCASH 1g
 
 * stage 2 as load, holding in the amplify phase and in reset with phi1
 XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI1 PHI2 VDD VSS stage2

@@ -7,7 +7,8 @@ IBIAS VDD IBIAS 5u
 RBIAS VDD IBIAS 100meg
 XBIAS IBIAS IB_COL IBN IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
 VINP INP VSS {0.25*vdd}
-XDUT INP INM OUT IBN VDD VSS ota_fc
+* phi1 held high, so the bias gates track as in the reset phase
+XDUT INP INM OUT IBN VDD VDD VSS ota_fc
 CLOAD OUT VSS 200f
 
 * dc servo

@@ -29,7 +29,7 @@ VTRIM trim 0 0
 
 * stage 1
 XS1 col x1 out1 ref1 vref1 phi1 phi2 vdd vss stage1
-XA1 ref1 x1 out1 ibn vdd vss ota_fc
+XA1 ref1 x1 out1 ibn phi1 vdd vss ota_fc
 XTRIM x1 vss vss vss vss code_high trim vtl vth vdd vss trim_dac
 
 * stage 2 as load, reset until 1.50 us and holding after it

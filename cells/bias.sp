@@ -18,6 +18,11 @@ XPB pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps
 XP0 source_ref pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA at 0.2 V overdrive, 1% current mismatch
 XPC0 pgate pcas source_ref VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, low overdrive
 
+* mirror gate filter
+* the reference chain's noise reaches every copy through pgate and pcas, so both carry a capacitor to VDD that rolls it off below 10 kHz, under the read's band
+XCPGATE pgate VDD sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; about 4 pF
+XCPCAS pcas VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; about 1 pF
+
 * current outputs
 XP1 source_col pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XP0
 XPC1 IB_COL pcas source_col VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XPC0

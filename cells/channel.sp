@@ -8,7 +8,7 @@ XSINK COL IB_COL PHI1 VDD VSS column_source
 
 * first stage, gain 16
 XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
-XA1 REF1 X1 OUT1 IB_OTA1 VDD VSS ota_fc
+XA1 REF1 X1 OUT1 IB_OTA1 PHI1 VDD VSS ota_fc
 XTRIM X1 CODE0 CODE1 CODE2 CODE3 CODE4 TRIM VTL VTH VDD VSS trim_dac
 
 * second stage, unity gain

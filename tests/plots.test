@@ -32,7 +32,7 @@ proc names {figure panel} {
 proc deck {folder} {
     set lines {
         {* run at tt} {.include /pdk/corners/tt.spice} {.temp 27} {.param vdd=1.8}
-        {XA1 REF1 X1 OUT1 IB_OTA1 VDD VSS ota_fc} {XSINK COL IB_COL PHI1 VDD VSS column_source}
+        {XA1 REF1 X1 OUT1 IB_OTA1 PHI1 VDD VSS ota_fc} {XSINK COL IB_COL PHI1 VDD VSS column_source}
     }
     write [file join $folder run.sp] [join $lines \n]\n
     write [file join $folder cells.spice] "* The cells of bench test\n* stage1, extracted by Magic\n* ota_fc, extracted by Magic\n* bias\n"
