@@ -104,13 +104,15 @@ RBYPASS BYPASS_S BYPASS 1k
 RLOAD LOAD_S LOAD 1k
 
 .save v(outr) v(outs) v(col) v(fd) v(xdut.out1) v(done) v(counted) v(checked) v(calclk) v(cal_start)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(cmp) i(vdd) @m.xdut.xsink.xms.msky130_fd_pr__nfet_01v8[vdsat]
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(cmp) i(vdd) @m.xdut.xsink.xms.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xsink.source)
 
 .control
 tran 2n 105u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(outr) v(outs) v(col) v(fd) v(xdut.out1) v(done) v(counted) v(checked) v(calclk) v(cal_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(cmp) i(vdd)
-wrdata sink.txt @m.xdut.xsink.xms.msky130_fd_pr__nfet_01v8[vdsat]
+* the sink's source sits on its degeneration, so COL must clear that drop as well as vdsat
+let sink_need = @m.xdut.xsink.xms.msky130_fd_pr__nfet_01v8[vdsat] + v(xdut.xsink.source)
+wrdata sink.txt sink_need
 .endc
 .end
