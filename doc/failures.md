@@ -89,3 +89,27 @@ With gmin lowered, the crossing of ff transistors at 85 C and 1.7 V still gave a
 ## Noise fixtures against junction leakage
 
 The read-noise testbench set the DC levels of X1, X2, REF1 and REF2 through 1 TOhm resistors. Run on mismatch samples at ff_hot inside the trim testbench, the switches' junction leakage through them pulled REF1 to 70 mV in some samples, and the chain gain fell from 13 to 2.8, which sized the decision noise between 0.71 and 1.18 mV. The fixtures are now 1 GOhm, whose corners lie below 10 kHz where the double sampling passes nothing. The chain gain is then 13.52 to 13.59 over 20 samples at ff_hot, and the read noise at tt moved from 89.3 and 99.2 uV to 88.3 and 96.7 uV at 27 and 85 C, together with the VRST change above.
+
+## Settling judged against an unsettled end
+
+stage1_step took its settled value at the last point of a 2.4 us run, 80 ns after the sample point at 2.32 us, and printed 0.13 mV at ss_cold. In runs to 10 us out1 kept moving long after 2.32 us: it passed its final level near 3.5 us and then fell along a straight line at -30 uV/us at ss_cold and -86 uV/us at tt, 1.7 V and 85 C, the leakage of a held node, which still moved it at 10 us. Against the line that out1 follows once settled, fitted from 5 to 8 us and within 5 uV of every point there, the error was 0.51 mV at ss_cold, 1.45 mV at ss with 1.7 V, 85 C and high passives, and 1.07 mV at tt with 1.7 V and 85 C (signoff sim, first stage extracted). A line through the end of a 5 us run did not fit within 11 uV, because the slow tail had not died out by 3.5 us.
+
+The slow tail came from ota_fc's bias. The folding sinks' gate line IBN carried several pF of sink gate behind the degenerated diode's 80 kOhm or so, a time constant of 0.3 to 0.4 us. While out1 slewed, the folding nodes swung and kicked IBN through the sinks' gate-to-drain capacitance, and IBN stood 3 mV high at 1.2 us. The change of tail current moved TAIL, which the input pair's gate capacitance couples onto the held REF1 (0.52 pF) far more than onto X1. At ss with 1.7 V and 85 C about 1.1 of the 1.45 mV was this component. The sink, tail and cascode gates are now sampled during PHI1 and held through the read, so a kick only shares charge and returns with the node that caused it. The same path had carried the bias cell's noise from IB_OTA1 onto REF1. The input pair's gm also falls by about a quarter from -20 to 85 C in moderate inversion, so the tail rose from 25 to 46 uA with a load of 1.3 pF instead of 0.7 pF, which keeps the time constant and lowers the noise.
+
+An earlier gap between the schematic (0.62 mV at ss, 1.7 V, 85 C) and the extracted layout (1.45 mV) was partly the input pair's finger width: the schematic had 10 um fingers where the layout has 5 um ones, and the kit's models are binned by finger width. The schematic now uses the drawn fingers.
+
+## First cuts of the faster first stage
+
+A 48 uA tail with sinks of W 208 um, L 4 um and 2 uA cascodes gave 59 to 61 degrees of phase margin in the amplify phase and 43 to 45 degrees in the reset phase, and 58.1 degrees in the reset phase at ss with low passives after a first repair, because the folding nodes' and the mirror's poles sat too low. Sinks of L 2 um, 5 uA cascodes and mirror pfets of W 6 um, L 1 um bring the reset phase to 63.7 degrees or more at every corner and crossing. Degeneration under the pfet mirror limited the rising slew and was dropped. An input pair of L 0.5 um lowered ota_fc's noise to 39.5 uV but its open-loop gain at 0.23 VDD to 62.6 to 65.3 dB, and L 0.6 um was kept.
+
+The held gates float in the amplify-phase operating point of ota1_loop, where junction gmin pulled them to 0.03 V and the loop gain fell below one. The loop testbench, like the noise testbench, now sets their DC level through 1 GOhm fixtures.
+
+The degenerated column sink drops about 0.13 V on its 16 kOhm, so the channel testbench's sink_headroom, taken as COL minus Vdsat, read high; it now subtracts the source's level, so it stays the device's Vds minus Vdsat.
+
+## Read noise taken at out1
+
+The noise testbench took .noise at out1 and added a kT/C term for stage 2's hold at PHI4 and one for SHR and SHS. It printed 88.3 and 96.7 uV at 27 and 85 C, while .noise at OUTR with SHR tracking, double-sampled over SHR to SHS and referred by the gain from the follower gate to OUTR (10.98), gave 101.1 and 111.3 uV, because ota_5t (38.5 uV), the buffer (28.6 uV) and the bias lines that feed them all lay behind out1. Stage 2's hold at PHI4 comes before both samples, so its term cancels and is no longer added. The trim testbench's decision noise and the model's read noise take the same figure, so both had been low: 0.97 mV at the output instead of 1.11 mV.
+
+## cal_sar's step tag
+
+cal_sar tagged each step with a one-bit toggle and restarted its vote count at the first STROBE of a new tag. After two CALCLK edges with no STROBE the tag came back to the value of the last counted step, so that old count decided the step: with N = 1 the fourth edge gave 10110 where 10010 is right. The tag now moves on at a CALCLK edge only after a step that counted a vote, so at the start of every step it differs from the count's tag, and a step with no strobe always decides low.
