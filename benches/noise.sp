@@ -21,8 +21,8 @@ XS1 COL X1 OUT1 REF1 VREF1 PHI1 PHI2 VDD VSS stage1
 XA1 REF1 X1 OUT1 IB_OTA1 VDD VSS ota_fc
 XTRIM X1 CODE0 CODE1 CODE2 CODE3 CODE4 TRIM VTL VTH VDD VSS trim_dac
 XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI4 PHI4B VDD VSS stage2
-XA2 REF2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
-XBUF OUT2 BUF IB_BUF VDD VSS buffer
+XA2 REF2 X2 OUT2 IB_OTA2 PHI4 VDD VSS ota_5t
+XBUF OUT2 BUF IB_BUF PHI4 VDD VSS buffer
 XSH BUF OUTR OUTS SHR SHS VDD VSS sample_hold
 XCMP OUTR OUTS AZ LATCH CMP IB_CMP VDD VSS comparator
 Cw_out1 OUT1 VSS 15f
@@ -38,6 +38,9 @@ RREF REF1 VREF1 1e9 noisy=0
 RREF2 REF2 VCM2 1e9 noisy=0
 * the sink's gate is held through the read; this stands in for the sample taken in phi1
 RHOLD xsink.gate IB_COL 1e9 noisy=0
+* and these for the tail and sink gates of ota_5t and the buffer, sampled in phi4
+RHOLD_OTA2 xa2.gate IB_OTA2 1e9 noisy=0
+RHOLD_BUF xbuf.gate IB_BUF 1e9 noisy=0
 
 * static phases
 VRSTB RSTB 0 {vdd}

@@ -34,8 +34,9 @@ RDC_X1 OUT1 X1 1g
 RDC_REF1 VREF1 REF1 1g
 
 * stage 2 as load, holding in the amplify phase and in reset with phi1
+* ota_5t's tail gate tracks its diode here; held or tracking, its dc level is the same
 XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI1 PHI2 VDD VSS stage2
-XA2 REF2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
+XA2 REF2 X2 OUT2 IB_OTA2 VDD VDD VSS ota_5t
 RDC_REF2 VCM2 REF2 1g
 RDC_X2 OUT2 X2_LEVEL 100meg
 VDC_X2 X2_LEVEL X2 {0.17*vdd}

@@ -16,10 +16,11 @@ COUT1 OUT1 VSS 100f
 
 * stage 2 with the loop broken at the ota's inverting input
 * a voltage and then a current are injected there, so the loop gain keeps the input pair's gate on X2
+* the tail and sink gates of ota_5t and the buffer track their diodes, which sets the same dc level as their hold
 XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI4 PHI4B VDD VSS stage2
 VINJ INM X2 dc 0 ac {vac}
 IINJ 0 INM dc 0 ac {iac}
-XA2 REF2 INM OUT2 IB_OTA2 VDD VSS ota_5t
+XA2 REF2 INM OUT2 IB_OTA2 VDD VDD VSS ota_5t
 RDC_REF2 VCM2 REF2 1g
 
 * dc path for the floating x2 in hold
@@ -29,7 +30,7 @@ RDC OUT2 DC_LEVEL 100Meg
 VDC DC_LEVEL X2 {0.17*vdd}
 
 * next stages, reset sample switch closed
-XBUF OUT2 BUF IB_BUF VDD VSS buffer
+XBUF OUT2 BUF IB_BUF VDD VDD VSS buffer
 XSH BUF OUTR OUTS SHR VSS VDD VSS sample_hold
 RSHR VDD SHR 1k
 

@@ -38,7 +38,7 @@ RPHI4 phi4_source phi4 1k
 VPHI4B phi4b_source 0 PWL(0 0 1.518u 0 1.52u {vdd})
 RPHI4B phi4b_source phi4b 1k
 XS2 out1 x2 out2 vcm2 ref2 vrst2 phi4 phi4b vdd vss stage2
-XA2 ref2 x2 out2 ib_ota2 vdd vss ota_5t
+XA2 ref2 x2 out2 ib_ota2 phi4 vdd vss ota_5t
 CW_OUT1 out1 vss 15f ; wire from stage 1 to C3, estimated
 CW_OUT2 out2 vss 10f ; estimated
 

@@ -13,10 +13,10 @@ XTRIM X1 CODE0 CODE1 CODE2 CODE3 CODE4 TRIM VTL VTH VDD VSS trim_dac
 
 * second stage, unity gain
 XS2 OUT1 X2 OUT2 VCM2 REF2 VRST2 PHI4 PHI4B VDD VSS stage2
-XA2 REF2 X2 OUT2 IB_OTA2 VDD VSS ota_5t
+XA2 REF2 X2 OUT2 IB_OTA2 PHI4 VDD VSS ota_5t
 
 * buffer and sample-and-holds
-XBUF OUT2 BUF IB_BUF VDD VSS buffer
+XBUF OUT2 BUF IB_BUF PHI4 VDD VSS buffer
 XSH BUF OUTR OUTS SHR SHS VDD VSS sample_hold
 
 * comparator

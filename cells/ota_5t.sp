@@ -1,14 +1,25 @@
-.subckt ota_5t INP INM OUT IBN VDD VSS
+.subckt ota_5t INP INM OUT IBN PHI4 VDD VSS
 
 * bias
-XMD IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA in weak inversion, so the tail keeps a low vdsat
-XMT TAIL IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=3.48 as=3.48 pd=13.74 ps=13.74 ; five diodes' worth, 10 uA with about 0.1 V vdsat
+XMD IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA from IB_OTA2, one tail finger's worth
+
+* tail gate sampled during phi4 and held through the read
+* the bias line's noise and the diode's are then frozen on the gate from 1.5 us on and cancel between SHR and SHS
+XSW IBN PHI4_GATE GATE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long for a small injection step, which is the same in every read
+XHOLD GATE VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, the injection moves the tail by about 2%
+XMT TAIL GATE VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=2 nf=7 ad=4.64 as=4.64 pd=18.32 ps=18.32 ; seven diodes' worth, 14 uA, so stage 2's 5 pF load still settles by SHR
+
+* phi4 drivers
+XINV1N PHI4_BAR PHI4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+XINV1P PHI4_BAR PHI4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
+XINV2N PHI4_GATE PHI4_BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+XINV2P PHI4_GATE PHI4_BAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
 
 * input pair
-XMP MIRROR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; wide for a small vgs, so the tail holds 0.2 V at 1.7 V and -20 C
-XMN OUT INM TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; matches XMP
+XMP MIRROR INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; lvt, about a seventh of the regular nfet's flicker noise; no larger, because its gate adds to X2 and lowers the feedback factor
+XMN OUT INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; matches XMP
 
 * mirror load
-XML MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short enough to keep the mirror pole well above the loop's crossover
-XMO OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XML
+XML MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, so the mirror node sits high enough for XMP to stay saturated at 1.7 V; L 3 um for gain
+XMO OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XML
 .ends
