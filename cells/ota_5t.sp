@@ -16,8 +16,10 @@ XINV2N PHI4_GATE PHI4_BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.121
 XINV2P PHI4_GATE PHI4_BAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
 
 * input pair
-XMP MIRROR INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; lvt, about a seventh of the regular nfet's flicker noise; no larger, because its gate adds to X2 and lowers the feedback factor
-XMN OUT INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; matches XMP
+* an lvt pair has a seventh of the flicker noise, but its lower vgs lifts the tail, so that at ff and
+* 85 C XMN leaves saturation at full scale (1.2% nonlinearity); the regular pair keeps 0.2 V there
+XMP MIRROR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; no larger, because its gate adds to X2 and lowers the feedback factor
+XMN OUT INM TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; matches XMP
 
 * mirror load
 XML MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, so the mirror node sits high enough for XMP to stay saturated at 1.7 V; L 3 um for gain

@@ -13,8 +13,8 @@ XISN2 SHS_P SHS_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 XISP2 SHS_P SHS_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
 
 * input resistors
-* each sets, with its hold capacitor, the tracking bandwidth to about 3 MHz, so that the buffer's noise
-* reaches the samples through a narrow band; the kT/C of the samples does not depend on it
+* each adds to the buffer's output resistance ahead of its hold capacitor, so the noise that a tracking
+* sample takes is mostly this resistor's kT/C rather than the buffer's, which is about three times as large
 XRR IN IN_R VSS sky130_fd_pr__res_high_po_0p35 l=40 ; 41 kohm, so OUTS still settles within 10 uV when both samples track together
 XRS IN IN_S VSS sky130_fd_pr__res_high_po_0p35 l=40 ; matches XRR
 

@@ -44,6 +44,7 @@ XCL OUT2 VSS sky130_fd_pr__cap_mim_m3_1 W=43.66 L=43.66 ; 3.9 pF, with XCSTEP th
 * the plate lifts out2 by VRST2 - VCM2, about 0.22 VDD, when it joins out2 at phi4b; on 5 pF that is
 * more charge than ota_5t settles by the end of SHR. XCSTEP, driven from VSS to VDD with phi4b, brings
 * it, so ota_5t only settles the few millivolts left, and in the hold the step node is a quiet rail.
+* When phi4b falls it pulls out2 down by as much, 20 ns before the reset takes out2 back to X2.
 XI5N STEP_N PHI4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
 XI5P STEP_N PHI4B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for even edges
 XI6N STEP STEP_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives XCSTEP within a few ns
