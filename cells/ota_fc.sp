@@ -58,6 +58,6 @@ XPCA MIRROR PCASH SOURCEA VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=4 ad=1.74 
 XPCB OUT PCASH SOURCEB VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74 ; matches XPCA
 
 * output band limit
-* the first stage's noise is set by its load like kT/C, so the load grows with the tail current and keeps the settling time
-XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 ; about 1.3 pF, with the 46 uA tail it keeps the settling time of the old 0.7 pF and 25 uA
+* stage 2 sets the noise band of the read, so this load is sized for settling at 85 C
+XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; about 1 pF, 1.3 pF cost 0.5 mV of settling at ss, 1.7 V, 85 C for 1.6 uV less noise
 .ends
