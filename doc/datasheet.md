@@ -78,7 +78,7 @@ A read cycle is 5 us. All phases have 2 ns edges in the testbenches.
 | 3.90 | STROBE rises, cal_sar counts CMP |
 | 4.00 | CALCLK rises every N reads, cal_sar decides a step |
 
-RSTB rises at 0.50 us, 0.60 us before PHI1 falls, so that the reset feedthrough on FD has settled through C1 before stage 1 is released.
+RSTB rises at 0.50 us, 0.60 us before PHI1 falls, so that the reset feedthrough on FD has settled through C1 before stage 1 is released. PHI1 also samples the gates of the column sink and of ota_fc's sinks, tail and cascodes, and PHI4 those of ota_5t's tail and the buffer's sink, which are then held through the read.
 
 SHS tracks together with SHR from 1.60 to 2.00 us, so both held levels start each read from the reset level. The comparator is clocked only through calibration and its check. It auto-zeroes while both held levels track the same buffer output, so its stored charge holds only its own offset, and AZ must fall at least 15 ns before SHR and SHS. Outside calibration AZ is held high and LATCH low, so the comparator never moves a held level that the column ADC reads.
 
@@ -86,7 +86,7 @@ SHS tracks together with SHR from 1.60 to 2.00 us, so both held levels start eac
 
 CAL_START is raised with RSTB held low, so FD is tied to VRST. The first calibration clock loads code 10000, and each following clock keeps the trial bit when the majority of the decisions counted since the previous clock is high, because a higher code lowers OUTR minus OUTS. DONE rises at the sixth clock, after 5 N + 1 reads (1.6 ms at N = 63). A calibration counts only when, after DONE, a read at the final code and a read at its neighbour give opposite decisions. The testbench wrapper benches/cal_check.sv makes those two reads. The transistor channel testbench runs N = 1, and the model carries the calibration statistics for larger N.
 
-The trim charge is (2 CODE - 31) Ct dV with dV = VDD/640, between two taps at the bottom of the bias string; the output step and range it gives are under Calibration below. The comparator's own offset is stored, so the search nulls the column's own OUTR minus OUTS, which is what the column ADC digitises. With one read a decision the residual stays near one read's noise (about 1 mV at the output), so the default is N = 63, which keeps the offset of a normal dark read after calibration within 0.4 mV sigma (project row calibrated_offset).
+The trim charge is (2 CODE - 31) Ct dV with dV = VDD/640, between two taps at the bottom of the bias string; the output step and range it gives are under Calibration below. The comparator's own offset is stored, so the search nulls the column's own OUTR minus OUTS, which is what the column ADC digitises. With one read a decision the residual stays near one read's noise (about 0.55 mV at the output), so the default is N = 63, which keeps the offset of a normal dark read after calibration within 0.4 mV sigma (project row calibrated_offset).
 
 ## Figures by corner
 
@@ -145,15 +145,44 @@ The channel testbench reads dark, 150, 350 and 900 electrons (a 77 uV per electr
 
 ## Stage 1
 
-Stage 1's closed-loop gain is the slope between a 50 mV and a 25 mV column drop in one testbench, so the fixed step that charge injection leaves on out1 at the PHI2 edge is not counted as gain. One 0.8 V step alone reads about 0.5% higher. The settling row takes the full step at ss_cold.
+Stage 1's closed-loop gain is the slope between a 50 mV and a 25 mV column drop in one testbench, so the fixed step that charge injection leaves on out1 at the PHI2 edge is not counted as gain. One 0.8 V step alone reads about 0.5% higher.
+
+Settling is judged against the value that out1 settles to, not against the end of a short run. stage1_step runs to 8 us, fits a line to out1 from 5 us on and requires every point there to lie within 5 uV of it, so that a run whose tail has not died out fails. The line carries the slow leakage drift of the held nodes (-30 uV/us at ss_cold, -76 to -83 uV/us at 85 C), which is not settling, and the error is out1 at 1.2 us after PHI2 against that line. Hot is the settling corner, because the input pair and the folding devices work in weak and moderate inversion, where gm falls as the temperature rises at a fixed bias. Besides the specification's row at ss_cold, the project rows settling_hot_slow (ss, 1.7 V, 85 C, high passives) and settling_hot_typical (tt, 1.7 V, 85 C) hold the same 1 mV limit.
+
+ota_fc's sink, tail and cascode gates are sampled in PHI1 and held through the read. A resistive bias line there recovered from the folding nodes' swing with a time constant near 0.3 us, and the tail carried that onto the held REF1, which left a slow tail on out1 (doc/failures.md). The tail current is 46 uA into a 1 pF load.
+
+| IBIAS | ss, 1.7 V, 85 C, high passives | tt, 1.7 V, 85 C |
+|---|---|---|
+| 4.5 uA (`make bias-low`) | 0.62 mV | 0.33 mV |
+| 5.0 uA | 0.38 mV | 0.20 mV |
+| 5.5 uA (`make bias-high`) | 0.25 mV | 0.13 mV |
+
+The table gives stage1_step's settling error with the first stage extracted (signoff sim outside CI, on the design of commit @DESIGN@).
 
 ![stage 1 step at ss_cold](stage1_step_ss_cold.png)
 
 ## Read noise
 
-The noise testbench drives the follower gate directly, so the photodiode's reset kT/C is excluded. It refers the first stage's output noise to the follower gate by the chain's own mid-band gain (13.4 at tt), weights it by the double-sampling response over SHR to SHS, and adds the held kT/C of stage 2 and of the two sample-and-holds. The column sink's gate is sampled during PHI1 and held through the read, so the noise of its mirror and of the bias cell is frozen and cancels.
+The read noise is taken at the held output that the column ADC reads. The noise testbench drives the follower gate directly, so the photodiode's reset kT/C is excluded, and runs .noise at OUTR with the channel in its amplify phase and SHR closed, so that every block and bias line in front of OUTR is counted. The spectrum is weighted by the double-sampling response over SHR to SHS (1.5 us) and referred to the follower gate by the mid-band gain from the gate to OUTR (about 11.1 at tt). The kT/C of the SHR and SHS capacitors (0.5 pF each) is added on top. The tracking noise at OUTR already holds part of that kT/C through the sample-and-hold's own resistors, so the total errs high by up to about 1 uV. Stage 2's reset kT/C is held at PHI4, before both samples, and cancels, so it is not added. The trim testbench sizes its decision noise and the model its read noise from the same post.
+
+Two things keep the read noise low. Stage 2 carries a 5 pF load on out2, which sets the noise band of the whole read near 1 MHz, wide enough for the signal to settle between TRIM and the end of SHS, and each hold capacitor tracks behind 41 kOhm of poly, so the buffer's noise reaches the samples through a narrow band. Every bias gate that feeds a gm in the signal path is sampled and held through the read: the column sink's and ota_fc's gates in PHI1, ota_5t's tail and the buffer's sink in PHI4. Their noise and that of the bias cell behind them are then frozen before SHR and cancel, and the noise testbench holds each of these gates through a noiseless 1 GOhm fixture.
+
+<!-- noise -->
+<!-- end of noise -->
+
+The design's target is 60 uV at 27 C and 70 uV at 85 C at tt (0.78 and 0.91 e- at 77 uV/e-), held by the project rows read_noise_target and read_noise_target_hot. The reference paper gives 48.5 uV at the same conversion gain.
+
+![noise parts](noise_parts.png)
 
 ![noise spectrum](noise_spectrum.png)
+
+The first stage's gain sets how much of the noise behind it is divided away. `make noise-gain` runs test copies with C1 of 2, 4 and 8 units beside the design's 16, all four from their schematics at tt and 27 C, and the plot sets them beside the figures of "A Low-Noise Signal Readout Circuit Using Double-Stage Noise Cancelling Architecture for CMOS Image Sensors", Section IV: 250 uV with a single stage and 34.2 uV at a gain of 16.
+
+| gain of stage 1 | 2 | 4 | 8 | 16 |
+|---|---|---|---|---|
+| read noise (uV) | 202.2 | 112.8 | 70.4 | 49.7 |
+
+![read noise against the first stage's gain](noise_gain.png)
 
 ## Calibration
 
@@ -161,7 +190,7 @@ The search uses six calibration clocks. A calibration counts only when a read at
 
 The comparator stores its own offset. During AZ (1.60 to 1.98 us of a calibration read) SHR and SHS both track the buffer output, so the followers, both preamplifier stages and the latch see one level, and each stage's offset is stored on its output capacitors. Afterwards the comparator sees the later change of OUTR minus OUTS, which is what the column ADC digitises. Outside calibration AZ is held high and LATCH low.
 
-The trim testbench takes, for each of 20 mismatch samples at each corner, the output at codes 15 and 16 in calibration reads, and a normal dark read at code 16. It runs the comparator testbench on the same sample for the comparator's trip point (a bisection to 10 uV with the comparator auto-zeroed and latched as in calibration), and the read-noise testbench to size the noise of one read at OUTR minus OUTS (0.97 mV at tt). cal_sar and the model's column then calibrate with those figures, once for each N of 1, 3, 15 and 63. The figure that the column ADC sees is OUTR minus OUTS of a normal dark read after calibration: the search's residual in the calibration read plus the normal read's shift against it. The project row calibrated_offset holds its sigma at N = 63 to 0.4 mV at every corner.
+The trim testbench takes, for each of 20 mismatch samples at each corner, the output at codes 15 and 16 in calibration reads, and a normal dark read at code 16. It runs the comparator testbench on the same sample for the comparator's trip point (a bisection to 10 uV with the comparator auto-zeroed and latched as in calibration), and the read-noise testbench to size the noise of one read at OUTR minus OUTS (0.55 mV at tt). cal_sar and the model's column then calibrate with those figures, once for each N of 1, 3, 15 and 63. The figure that the column ADC sees is OUTR minus OUTS of a normal dark read after calibration: the search's residual in the calibration read plus the normal read's shift against it. The project row calibrated_offset holds its sigma at N = 63 to 0.4 mV at every corner.
 
 Calibration cannot improve on the chain's own spread before it. Its floor is set by the quantisation (LSB over root 12, about 0.13 mV), the comparator's residual offset and the decision noise over root N, and the column's own spread at mid code (first line below) already lies at or under that floor at every corner, so in these samples the sigma after calibration is larger than before it at every N. The search also nulls the calibration read, not the normal read, so the normal read's shift stays in full: at ff_hot a normal dark read sits at -0.30 mV on average at mid code before calibration and at -1.13 mV after it. That shift is the same in every column and goes with the dark level. The search pays only for a column whose own offset is larger than that floor, which these samples do not contain; where it does not pay, BYPASS holds a loaded code instead.
 
@@ -206,7 +235,7 @@ The histogram testbench reads 100,000 times a 77 uV per electron pixel with Pois
 
 ## Logic
 
-cal_sar is synthesised and routed on sky130hd by benches/sar_flow.tcl through OpenROAD-flow-scripts (flow/cal_sar), with CALCLK and STROBE both timed at 50 ns and the crossing between them at 10 ns, far tighter than the 5 us read. The script times the routed design at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners one at a time with a 5% derate, and the logic rows hold setup and hold slack at zero or more and the router's violations at zero. benches/sar_bench.sv checks cal_sar around the model in Icarus: offsets across the trim range in both signs, at the ends, on and between code boundaries, with one decision a step and with a majority of 15 under read noise, and the bypass; its reset test counts any unknown CODE or DONE after reset. The planted fault vote_threshold takes the majority at ties and fails logic_bench.
+cal_sar is synthesised and routed on sky130hd by benches/sar_flow.tcl through OpenROAD-flow-scripts (flow/cal_sar), with CALCLK and STROBE both timed at 50 ns and the crossing between them at 10 ns, far tighter than the 5 us read. The script times the routed design at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners one at a time with a 5% derate, and the logic rows hold setup and hold slack at zero or more and the router's violations at zero. benches/sar_bench.sv checks cal_sar around the model in Icarus: offsets across the trim range in both signs, at the ends, on and between code boundaries, with one decision a step and with a majority of 15 under read noise, and the bypass; its reset test counts any unknown CODE or DONE after reset. The planted fault vote_threshold takes the majority at ties and fails logic_bench. A step advances cal_sar's vote tag only when it has counted a STROBE, so a step with no strobe always decides low, however many such steps follow one another; sar_bench runs two and three of them in a row at N = 1 and N = 3.
 
 ## Crossings of the ranges
 
@@ -271,7 +300,7 @@ The first stage is drawn in Magic by layout/stage1.tcl, layout/ota_fc.tcl and la
 | cell | area (um2) | arrangement | own row |
 |---|---|---|---|
 | stage1 | 9,103 | C1 and C2 in one 9 by 5 array of 6.9 um MIM units, C2 at the centre of a 3 by 7 core, a ring of 28 shorted dummies, X1 on metal4 over the top plates leaving between grounded dummies | c_ratio, C1 over C2 as drawn |
-| ota_fc | 7,504 | input pair as eight units in a cross-quad in its own well tied to TAIL, folding sinks and bias references interdigitated in one nfet array, cascodes and mirror in ABBA order, guard rings | gain_low, open-loop gain at 0.23 VDD |
+| ota_fc | 5,983 (47.75 by 125.3 um) | input pair in a cross-quad in its own well tied to TAIL, folding sinks with their bias references at the row ends, nfet cascodes crossed over two facing rows, pfet cascodes and mirror in ABBA order with lvt dummies, the tail and output capacitors over the device rows, the PHI1 hold switches and inverters in a bias block below, guard rings; held gates and IBN on the left edge, folding nodes and OUT on the right | gain_low, open-loop gain at 0.23 VDD |
 | trim_dac | 4,874 | 31 units of 2 um MIM in a 5 by 7 block with bit 0 at the centre and the other bits placed symmetrically, inside a ring of dummies | dnl_lsb, worst step of the 32 codes |
 
 ![stage1 layout](stage1_layout.png)
@@ -284,4 +313,4 @@ The pictures are written by `make layout-plots` (scripts/layout_png.py, with the
 
 ## Supply current
 
-The supply current is the mean VDD current over one read cycle of the whole-channel testbench, including the pixel follower's 8 uA and the 5 uA IBIAS.
+The supply current is the mean VDD current over one read cycle of the whole-channel testbench, including the pixel follower's 8 uA and the 5 uA IBIAS. The noise redesign raised it from 98 to 124 uA at tt, mostly in ota_fc's tail (25 to 46 uA), within the project row supply_current_budget of 130 uA.

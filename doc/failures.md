@@ -113,3 +113,15 @@ The noise testbench took .noise at out1 and added a kT/C term for stage 2's hold
 ## cal_sar's step tag
 
 cal_sar tagged each step with a one-bit toggle and restarted its vote count at the first STROBE of a new tag. After two CALCLK edges with no STROBE the tag came back to the value of the last counted step, so that old count decided the step: with N = 1 the fourth edge gave 10110 where 10010 is right. The tag now moves on at a CALCLK edge only after a step that counted a vote, so at the start of every step it differs from the count's tag, and a step with no strobe always decides low.
+
+## Band-limiting stage 2
+
+A plain capacitor on out2 band-limits the read, but at PHI4B the precharged plate of C4 joins out2 and lifts it by VRST2 minus VCM2, about 0.22 VDD, which ota_5t could not settle on the larger load before SHR ended: the dark output was 2.4 mV with 3 pF and 16 mV with 5 pF (transient at tt). A 1.05 pF capacitor on out2, driven from VSS to VDD by PHI4B, now brings that charge, 0.211 of the load for the parasitics and ota_5t's gain, so ota_5t settles only the few millivolts left. An lvt input pair in ota_5t with the regular pfet mirror put the mirror node at 0.50 V and pushed one input device toward triode, which left 3.5 mV at SHR at ss_cold; the mirror is now an lvt pfet of L 3 um. An lvt input pair lowered ota_5t's part of the read noise from 12.0 to 9.0 uV, but its lower Vgs lifted the tail to 0.51 V at ff_hot, so the output device left saturation at full scale and full_scale_nonlinearity read 1.18%; the pair is the regular nfet again.
+
+One resistor shared by both hold switches left OUTR 2.5 mV short at 2.0 us while SHR and SHS tracked together, so the held level moved by up to 3.3 mV from read to read and the dark read after full scale was 2.4 mV off. Each switch now has its own 41 kOhm.
+
+The slower hold of stage 2 reaches out1 through C3: with ota_fc's 1.3 pF load the settling error at ss, 1.7 V and 85 C rose from 0.50 to 0.69 mV (schematic), a tail with stage 2's time constant. Since stage 2 now sets the noise band of the read, ota_fc's load went down to 1 pF, which cost 1.6 uV of read noise and brought the error to 0.21 mV on the schematic and 0.38 mV extracted, with the reset-phase margin at 64.9 degrees or more at every corner and crossing.
+
+## ota_fc at 48 um
+
+The first drawing of the held-bias ota_fc in a 48 um column gave 0.94 mV of settling at ss, 1.7 V and 85 C against 0.50 mV on its schematic (both with the 1.3 pF load). Runs with edited copies of the extracted netlist found the cause on OUT: of its 89 fF of extracted wiring, about 55 fF is a capacitance that Magic reports between the two plates of the 25 um MIM capacitor besides the device itself, and a lone generated capacitor of that size shows the same. Coupling onto the held gates and the summing node accounted for only 0.04 mV. The smaller 1 pF load above also took this back. The guard rings' metal1 stopped short of their corners and left an open VDD strap in LVS, tap rows first collided with the ring contacts, bare metal3 landings in via stacks were under minimum area, and the pfet cascode dummies were first standard pfets; each was mended before DRC and LVS passed.
