@@ -68,16 +68,17 @@ RPHI2_RESET PHI2_RESET_SOURCE PHI2_RESET 1k
 XRESET PHI1_RESET PHI2_RESET VDD 0 stage1_loop
 
 * middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), Tv from the voltage run, Ti = ir / (1 - ir) from the current run
+* the sweep starts at 10 kHz, because below a few kHz the fixtures of the held gates bend the loop's phase, which has nothing to do with the 3 MHz crossover
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 20 100 1g
+ac dec 20 10k 1g
 let tv_amp = -v(xamp.x1)/v(xamp.inm)
 let tv_reset = -v(xreset.x1)/v(xreset.inm)
 alterparam vac=0
 alterparam iac=1
 reset
-ac dec 20 100 1g
+ac dec 20 10k 1g
 let ir = i(v.xamp.vinject)
 let ti = ir/(1 - ir)
 let loop = (ac1.tv_amp*ti - 1)/(ac1.tv_amp + ti + 2)

@@ -17,7 +17,7 @@ XPCD PCAS PCAS PSTACK VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=2 ad=0.87 as=1.
 * nfet cascode gate
 XPNC NCAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA into the replica stack
 XNCD NCAS NCAS NSTACK VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 ; four fingers of the nfet cascode
-XNST NSTACK NCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; triode, puts the folding nodes near 0.23 V so the output cascode stays saturated at 0.23 VDD
+XNST NSTACK NCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; triode, folding nodes near 0.23 V; at L 1.5 um the sinks kept only 68 mV of Vds at ff, 85 C, 1.7 V with high passives, and the gain fell to 56 dB
 
 * bias gates sampled in phi1 and held through the read
 * a resistive bias line recovered from each output step over about 0.3 us (IBN behind the degenerated diode), and the tail copied its noise onto REF1;

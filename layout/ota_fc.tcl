@@ -573,7 +573,7 @@ taprow p $ring_left $ring_right $tap1
 mos DNC0 $nfet 1.0 $rc 8 4 {VSS VSS} {VSS} bottom
 mos XNCD $nfet 5.88 $rc 8 4 {NSTACK NCAS NSTACK NCAS NSTACK} {NCAS NCAS NCAS NCAS} bottom
 mos DNC1 $nfet 23.63 $rc 8 4 {VSS VSS} {VSS} bottom
-mos XNST $nfet 29.0 [expr {$rc - 4.0 + 0.25}] 0.5 1.5 {NSTACK VSS} {NCAS} bottom
+mos XNST $nfet 29.0 [expr {$rc - 4.0 + 0.25}] 0.5 1.8 {NSTACK VSS} {NCAS} bottom
 dummy DNC0
 dummy DNC1
 bridge DNC0 0 $ring_left

@@ -13,7 +13,7 @@ Each figure says what it was simulated on. Transistor figures come from ngspice 
 | bias current IBIAS | 5 uA into the IBIAS port |
 | read cycle | 5 us (200,000 rows per second) |
 | full scale | 50 mV or more of column drop, about 0.75 V of OUTR minus OUTS |
-| corners judged | tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low) |
+| corners judged | tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low), and ff_hot_low_supply_passives_high (ff, 1.7 V, 85 C, resistors and capacitors high), a crossing where the first stage's folding sinks have the least headroom |
 
 ## Levels
 

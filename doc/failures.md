@@ -125,3 +125,7 @@ The slower hold of stage 2 reaches out1 through C3: with ota_fc's 1.3 pF load th
 ## ota_fc at 48 um
 
 The first drawing of the held-bias ota_fc in a 48 um column gave 0.94 mV of settling at ss, 1.7 V and 85 C against 0.50 mV on its schematic (both with the 1.3 pF load). Runs with edited copies of the extracted netlist found the cause on OUT: of its 89 fF of extracted wiring, about 55 fF is a capacitance that Magic reports between the two plates of the 25 um MIM capacitor besides the device itself, and a lone generated capacitor of that size shows the same. Coupling onto the held gates and the summing node accounted for only 0.04 mV. The smaller 1 pF load above also took this back. The guard rings' metal1 stopped short of their corners and left an open VDD strap in LVS, tap rows first collided with the ring contacts, bare metal3 landings in via stacks were under minimum area, and the pfet cascode dummies were first standard pfets; each was mended before DRC and LVS passed.
+
+## Folding sinks out of saturation at ff with high passives
+
+The crossings run found stage 1 settling to 0.94 mV at ff, 85 C and 1.9 V with high resistors and capacitors, and 1.06 mV at 1.7 V, where the 1 mV limit is missed (extracted, with the 1.3 pF load and IBIAS at 5 uA). ota_fc's open-loop gain there was 60 and 56 dB. The folding nodes sit at a level that the triode device XNST sets in the cascode bias, and which does not follow the sinks' poly degeneration: with high resistors the degeneration drop rose to 0.15 V and left the sinks 68 mV of Vds at 85 C, so they left saturation. XNST went from L 1.5 to 1.8 um, which lifts the folding nodes by about 13 mV: 0.71 mV at 1.7 V (extracted), with the reset-phase margin 65 degrees at ss_cold. Less degeneration (0.09 V instead of 0.13 V) did better on settling (0.56 mV) and lifted the open-loop gain at 0.23 VDD to 68.5 to 70.5 dB, but cost the reset phase 5.6 degrees at ss_cold (60.8 degrees), and 0.11 V still cost 4.5 degrees, so neither was kept. This crossing is now a corner of the channel's own configuration, with the project row settling_hot_fast.
