@@ -153,9 +153,9 @@ ota_fc's sink, tail and cascode gates are sampled in PHI1 and held through the r
 
 | IBIAS | ss, 1.7 V, 85 C, high passives | tt, 1.7 V, 85 C |
 |---|---|---|
-| 4.5 uA (`make bias-low`) | 0.62 mV | 0.33 mV |
-| 5.0 uA | 0.38 mV | 0.20 mV |
-| 5.5 uA (`make bias-high`) | 0.25 mV | 0.13 mV |
+| 4.5 uA (`make bias-low`) | 0.59 mV | 0.31 mV |
+| 5.0 uA (`make crossings`) | 0.35 mV | 0.18 mV |
+| 5.5 uA (`make bias-high`) | 0.22 mV | 0.11 mV |
 
 The table gives stage1_step's settling error with the first stage extracted (signoff sim outside CI, on the design of commit @DESIGN@).
 
@@ -180,7 +180,7 @@ The first stage's gain sets how much of the noise behind it is divided away. `ma
 
 | gain of stage 1 | 2 | 4 | 8 | 16 |
 |---|---|---|---|---|
-| read noise (uV) | 202.2 | 112.8 | 70.4 | 49.7 |
+| read noise (uV) | 201.7 | 112.6 | 70.3 | 49.7 |
 
 ![read noise against the first stage's gain](noise_gain.png)
 
@@ -239,36 +239,44 @@ cal_sar is synthesised and routed on sky130hd by benches/sar_flow.tcl through Op
 
 ## Crossings of the ranges
 
-Each block's shortest testbench was also run once outside CI, with `make crossings` (each bench at each corner with `signoff sim mk/crossings.toml BENCH --corner CORNER --samples 0`), at three corners that combine the specification's ranges differently: ff transistors at 85 C on a 1.7 V supply with low resistors and capacitors, ss transistors at -20 C and 1.7 V with low resistors and capacitors, and ff transistors at 85 C and 1.9 V with high resistors and capacitors. The figures below are from the run on the design of commit 3c24bcf, with stage1, ota_fc and trim_dac extracted and the other blocks from their schematics; trim figures are the nominal sample's.
+Each block's shortest testbench was also run once outside CI, with `make crossings` (each bench at each corner with `signoff sim mk/crossings.toml BENCH --corner CORNER --samples 0`), at corners that combine the specification's ranges differently from the locked ones. The figures below are from the run on the design of commit @DESIGN@, with stage1, ota_fc and trim_dac extracted and the other blocks from their schematics; trim figures are the nominal sample's.
 
-| figure | ff, 85 C, 1.7 V | ss, -20 C, 1.7 V, passives low | ff, 85 C, 1.9 V, passives high |
-|---|---|---|---|
-| stage1_step gain | 15.926 | 15.962 | 15.918 |
-| stage1_step settle_error_mv | 0.203 | 0.053 | 0.432 |
-| ota1_loop margin, amplify and reset (deg) | 73.9, 68.8 | 73.0, 69.4 | 71.8, 74.3 |
-| ota2_loop margin, hold and reset (deg) | 71.6, 75.2 | 70.5, 72.4 | 70.7, 78.4 |
-| trim step and half range (mV) | 0.402, 6.24 | 0.419, 6.50 | 0.509, 7.88 |
-| trim column_offset_before_mv | 0.985 | 0.163 | 0.974 |
-| trim normal_read_shift_mv | -1.154 | -0.147 | -1.416 |
-| channel gain | 12.66 | 12.96 | 12.86 |
-| channel cal_clocks | 6 | 6 | 6 |
-| channel read3_col_drop_mv (full scale) | 56.9 | 55.6 | 59.0 |
-| channel full_scale_nonlinearity_pct | 0.47 | 0.28 | 0.24 |
-| channel sink_headroom_v | 0.377 | 0.286 | 0.500 |
-| channel out1_dark_min_v | 0.406 | 0.408 | 0.454 |
-| channel held_move_mv | 0.029 | 0.013 | 0.034 |
-| channel supply_step_gate_uv | 0.62 | 2.65 | 1.52 |
-| channel dark_output_mv | -1.11 | 0.23 | -1.15 |
+| figure | ff, 85 C, 1.7 V | ss, -20 C, 1.7 V, passives low | ff, 85 C, 1.9 V, passives high | ss, 85 C, 1.7 V, passives high | tt, 85 C, 1.7 V |
+|---|---|---|---|---|---|
+| stage1_step gain | 15.941 | 16.018 | 15.936 | 15.948 | 15.944 |
+| stage1_step settle_error_mv | 0.0861 | 0.0092 | 0.6305 | 0.3509 | 0.1785 |
+| ota1_loop margin, amplify (deg) | 76.8 | 75.95 | 76.32 | 78.44 | 77.42 |
+| ota1_loop margin, reset (deg) | 69.84 | 65.2 | 73.18 | 69.8 | 70.04 |
+| ota2_loop margin, hold (deg) | 98.17 | 97.6 | 98.5 | 98.71 | 98.44 |
+| ota2_loop margin, reset (deg) | 84.73 | 81.03 | 86.31 | 84 | 84.54 |
+| trim step_mv | 0.3895 | 0.4296 | 0.4901 | 0.4439 | 0.4068 |
+| trim half_range_mv | 6.0365 | 6.6582 | 7.5968 | 6.88 | 6.306 |
+| trim column_offset_before_mv | 0.8487 | 0.1237 | 0.5787 | 0.2208 | 0.5459 |
+| trim normal_read_shift_mv | -0.9996 | -0.1256 | -1.0687 | -0.6892 | -0.8511 |
+| trim decision_noise_mv | 0.642 | 0.5365 | 0.5626 | 0.5639 | 0.5996 |
+| channel gain | 12.654 | 13.037 | 12.86 | 12.766 | 12.726 |
+| channel cal_clocks | 6 | 6 | 6 | 6 | 6 |
+| channel read3_col_drop_mv | 57.566 | 56.301 | 59.752 | 56.6 | 57.11 |
+| channel full_scale_nonlinearity_pct | 0.4373 | 0.3131 | 0.1573 | 0.3322 | 0.3765 |
+| channel sink_headroom_v | 0.2661 | 0.1897 | 0.3512 | 0.1704 | 0.2185 |
+| channel out1_dark_min_v | 0.4169 | 0.4162 | 0.4611 | 0.4141 | 0.4156 |
+| channel held_move_mv | 0.034 | 0.013 | 0.042 | 0.01 | 0.0171 |
+| channel supply_step_gate_uv | 0.849 | 4.116 | 0.727 | 0.596 | 0.103 |
+| channel dark_output_mv | -0.701 | 0.206 | -0.542 | -0.469 | -0.482 |
+| channel dark_after_full_scale_mv | 0.0004 | 0.0007 | -0.0627 | -0.0805 | -0.0123 |
 
-No row is missed at these corners. The trim step at ff, 85 C and 1.9 V with high passives is 0.509 mV, 2% above the 0.5 mV that the calibration budget assumes; its quantisation term there is 0.147 mV instead of 0.144 mV. Earlier runs of these crossings found stage 1's reset phase ringing, and +8 mV of dark level from the reset pfet's leakage at ff, 85 C and 1.7 V (doc/failures.md); both are fixed, and held by the project rows ota1_reset_phase_margin and calibrated_offset.
+No row is missed at these corners. An earlier run of these crossings found stage 1 settling to 1.06 mV at ff, 85 C and 1.7 V with high passives, where the first stage's folding sinks had left saturation (doc/failures.md); that crossing is now a corner of the channel's own configuration (ff_hot_low_supply_passives_high), judged in every CI run with the project row settling_hot_fast. Earlier runs also found stage 1's reset phase ringing and +8 mV of dark level from the reset pfet's leakage at ff, 85 C and 1.7 V; both are fixed, and held by the project rows ota1_reset_phase_margin and calibrated_offset. The trim step is at most 0.49 mV at every crossing, inside the 0.5 mV that the calibration budget assumes.
 
 ## Other runs outside CI
 
-| target | test copy | result, on the design of commit 3c24bcf |
+| target | test copy | result, on the design of commit @DESIGN@ |
 |---|---|---|
-| `make threshold-shift` | +1 mV threshold on one comparator input device | cal_clocks 6 at tt, ss_cold and ff_hot, so the calibration still counts |
-| `make short-sinks` | column and folding sinks of L 1 um | read noise 110.4 and 118.5 uV at 27 and 85 C (stretch 100 uV missed, limit 200 uV met) against 88.3 and 96.7 uV with the sinks of L 4 um |
-| `make model-gain-error` | the model's first-stage gain 1% high | ramp_error_mv 7.55 against 0.52 mV, so model_agreement catches it |
+| `make bias-low`, `make bias-high` | IBIAS at 4.5 and 5.5 uA in stage1_step | see Stage 1 |
+| `make noise-gain` | C1 of 2, 4 and 8 units, all gains from their schematics | see Read noise |
+| `make short-sinks` | column and folding sinks of L 1 um | read noise 52.4 and 58.0 uV at 27 and 85 C, against 49.7 uV at 27 C with the design's sinks, also from schematics (`make noise-gain`, gain 16); limit 200 uV and target rows 60 and 70 uV met |
+| `make model-gain-error` | the model's first-stage gain 1% high | ramp_error_mv 8.68 mV, so model_agreement (3 mV) catches it |
+
+`make threshold-shift` (a +1 mV threshold on one comparator input device, where cal_clocks stayed at 6 at tt, ss_cold and ff_hot) was last run on the design of commit 3c24bcf and not again after the noise redesign.
 
 ## Simulator tolerance
 
