@@ -154,7 +154,7 @@ proc plots::stage1_step {folder} {
         panels [list $whole $detail]]
 }
 
-# input-referred density: out1 noise over the mid-band gain that the
+# input-referred density: OUTR noise over the mid-band gain that the
 # read-noise figure uses, in total and by block
 proc plots::noise {folder {highest 1e8} {parts 5}} {
     set command [measure::read_text [file join $folder post.log.cmd]]
@@ -206,7 +206,7 @@ proc plots::noise {folder {highest 1e8} {parts 5}} {
     return [dict create title "Noise density referred to the follower gate" \
         caption [run_label $folder] panels [list [dict create xlog 1 ylog 1 legend {top right} \
             yrange [plot::range $y 1] \
-            xlabel "frequency (Hz)" ylabel "out1 noise over the mid-band gain of [format %.2f $gain] (V/√Hz)" \
+            xlabel "frequency (Hz)" ylabel "OUTR noise over the mid-band gain of [format %.2f $gain] (V/√Hz)" \
             series $series]]]
 }
 
