@@ -129,3 +129,7 @@ The first drawing of the held-bias ota_fc in a 48 um column gave 0.94 mV of sett
 ## Folding sinks out of saturation at ff with high passives
 
 The crossings run found stage 1 settling to 0.94 mV at ff, 85 C and 1.9 V with high resistors and capacitors, and 1.06 mV at 1.7 V, where the 1 mV limit is missed (extracted, with the 1.3 pF load and IBIAS at 5 uA). ota_fc's open-loop gain there was 60 and 56 dB. The folding nodes sit at a level that the triode device XNST sets in the cascode bias, and which does not follow the sinks' poly degeneration: with high resistors the degeneration drop rose to 0.15 V and left the sinks 68 mV of Vds at 85 C, so they left saturation. XNST went from L 1.5 to 1.8 um, which lifts the folding nodes by about 13 mV: 0.71 mV at 1.7 V (extracted), with the reset-phase margin 65 degrees at ss_cold. Less degeneration (0.09 V instead of 0.13 V) did better on settling (0.56 mV) and lifted the open-loop gain at 0.23 VDD to 68.5 to 70.5 dB, but cost the reset phase 5.6 degrees at ss_cold (60.8 degrees), and 0.11 V still cost 4.5 degrees, so neither was kept. This crossing is now a corner of the channel's own configuration, with the project row settling_hot_fast.
+
+## Read noise toward 60 uV
+
+The noise target is 60 uV at 27 C and 70 uV at 85 C at tt. Taken at OUTR, the design began at 101.1 and 111.3 uV. Two attempts on their own did not reach it (noise testbench, signoff sim at tt, schematic). Holding ota_fc's bias gates, raising its tail to 46 uA with a 1.3 pF load and degenerating the column sink gave 76.4 and 84.8 uV: ota_fc 41.4, column sink 19.2 and bias 13.2 uV at 27 C, with the stage-2 and buffer parts unchanged. Band-limiting stage 2 with 5 pF on out2, holding the gates of ota_5t's tail and the buffer's sink and putting 41 kOhm ahead of each hold capacitor gave 72.6 and 80.5 uV, because ota_fc, the column sink, the pixel and the bias cell still passed their noise up to stage 1's own band. Together the two gave 48.2 and 53.7 uV, because stage 2's 1 MHz band now also filters everything in front of it; with ota_fc's load cut to 1 pF for settling at 85 C the CI run at 178e13b gives 49.5 and 55.0 uV.
