@@ -343,18 +343,23 @@ foreach {name y in out} {
     land phi1_gate $g 1
 }
 
+# an inverter's output from its drain strip and its input from its gate, out to their lines
+proc inverter_wires {name drain out in} {
+    set y [param $name yc]
+    via 1 [strip $name $drain] $y
+    hwire m2 0.38 $y [strip $name $drain] [set ::x_$out]
+    land $out $y
+    set g [gatevia $name 0 0.35]
+    hwire m2 0.38 $g [finger $name 0] [set ::x_$in]
+    land $in $g
+}
+
 # inverter nfets under the switches
 mos XINV1N $nfet 3.6 2.2 0.42 0.15 {PHI1_BAR VSS} {PHI1}
 mos XINV2N $nfet 6.4 4.1 0.42 0.15 {PHI1_GATE VSS} {PHI1_BAR}
 foreach {name out in} {XINV1N phi1_bar phi1 XINV2N phi1_gate phi1_bar} {
-    set y [param $name yc]
     stub $name 1 $b0_bottom
-    via 1 [strip $name 0] $y
-    hwire m2 0.38 $y [strip $name 0] [set x_$out]
-    land $out $y
-    set g [gatevia $name 0 0.35]
-    hwire m2 0.38 $g [finger $name 0] [set x_$in]
-    land $in $g
+    inverter_wires $name 0 $out $in
 }
 
 ring p $ring_left $b0_bottom $ring_right $b0_top
@@ -417,14 +422,8 @@ mos XINV1P $pfet 0.9 17.6 1 0.15 {VDD PHI1_BAR} {PHI1}
 mos XINV2P $pfet 0.9 19.9 1 0.15 {VDD PHI1_GATE} {PHI1_BAR}
 mos XHNCASP $pfet 3.0 22.0 1 0.5 {NCAS NCASH} {PHI1_BAR}
 foreach {name out in} {XINV1P phi1_bar phi1 XINV2P phi1_gate phi1_bar} {
-    set y [param $name yc]
     bridge $name 0 $ring_left
-    via 1 [strip $name 1] $y
-    hwire m2 0.38 $y [strip $name 1] [set x_$out]
-    land $out $y
-    set g [gatevia $name 0 0.35]
-    hwire m2 0.38 $g [finger $name 0] [set x_$in]
-    land $in $g
+    inverter_wires $name 1 $out $in
 }
 set y [param XHNCASP yc]
 via 1 [strip XHNCASP 1] $y
