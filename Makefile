@@ -41,7 +41,7 @@ crossings: rtl
 # threshold-shift: a +1 mV comparator threshold, calibration must still count
 # short-sinks: 1 um column and folding sinks, their 1/f noise in the read noise
 # tolerance: reltol halved in every transient testbench, whose figures must not move
-# bias-low, bias-high: IBIAS 10% low or high in stage1_step, at the two hot crossings
+# bias-low, bias-high: IBIAS 10% low or high in stage1_step, at the hot corners of the settling rows
 # model-gain-error: the model's first-stage gain 1% high, which model_agreement must catch
 # noise-gain: read noise with C1 of 2, 4 and 8 units beside the project's 16, for the noise_gain plot
 TEST_CONFIG ?= signoff/channel.toml
@@ -55,11 +55,11 @@ short-sinks:
 
 bias-low:
 	$(MAKE) test-copy NAME=stage1_bias_low BENCH=stage1_step TEST_CONFIG=mk/crossings.toml \
-		CORNERS="ss_hot_low_supply tt_hot_low_supply"
+		CORNERS="ss_hot_low_supply tt_hot_low_supply ff_hot_low_supply_passives_high"
 
 bias-high:
 	$(MAKE) test-copy NAME=stage1_bias_high BENCH=stage1_step TEST_CONFIG=mk/crossings.toml \
-		CORNERS="ss_hot_low_supply tt_hot_low_supply"
+		CORNERS="ss_hot_low_supply tt_hot_low_supply ff_hot_low_supply_passives_high"
 
 model-gain-error:
 	$(MAKE) test-copy NAME=model_gain_error BENCH=model CORNERS=tt
