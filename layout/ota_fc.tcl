@@ -644,7 +644,7 @@ land tailgate $y
 via 3 $x_tailgate $y
 
 # output load over the cascodes, bottom plate to the tap row below the bias row
-lassign [generate XCOUT sky130_fd_pr__cap_mim_m3_1 0 0 {w 22 l 22}] ox1 oy1 ox2 oy2
+lassign [generate XCOUT sky130_fd_pr__cap_mim_m3_1 0 0 {w 20 l 20}] ox1 oy1 ox2 oy2
 move to [grid 10.8] [grid 80.6]
 foreach x {16.0 26.0} {
     rect m3 [expr {$x - 0.5}] [expr {$tap2 - 0.3}] [expr {$x + 0.5}] 81.0
