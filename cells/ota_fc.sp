@@ -59,5 +59,5 @@ XPCB OUT PCASH SOURCEB VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=4 ad=1.74 as=
 
 * output band limit
 * stage 2 sets the noise band of the read, so this load is sized for settling at 85 C
-XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; about 0.85 pF, which keeps stage 1 within 1 mV at 85 C with IBIAS 10% low; 1.3 pF gave 1.6 uV less noise
+XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; about 0.85 pF, which keeps stage 1 within 1 mV at 85 C with IBIAS 10% low; 1.3 pF gave about 2 uV less read noise
 .ends

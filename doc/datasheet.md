@@ -155,7 +155,7 @@ Stage 1's closed-loop gain is the slope between a 50 mV and a 25 mV column drop 
 
 Settling is judged against the value that out1 settles to, not against the end of a short run. stage1_step runs to 8 us, fits a line to out1 from 5 us on and requires every point there to lie within 5 uV of it, so that a run whose tail has not died out fails. The line carries the slow leakage drift of the held nodes (-30 uV/us at ss_cold, -76 to -83 uV/us at 85 C), which is not settling, and the error is out1 at 1.2 us after PHI2 against that line. Hot is the settling corner, because the input pair and the folding devices work in weak and moderate inversion, where gm falls as the temperature rises at a fixed bias. Besides the specification's row at ss_cold, the project rows settling_hot_slow (ss, 1.7 V, 85 C, high passives) and settling_hot_typical (tt, 1.7 V, 85 C) hold the same 1 mV limit.
 
-ota_fc's sink, tail and cascode gates are sampled in PHI1 and held through the read. A resistive bias line there recovered from the folding nodes' swing with a time constant near 0.3 us, and the tail carried that onto the held REF1, which left a slow tail on out1 (doc/failures.md). The tail current is 46 uA into a 1 pF load.
+ota_fc's sink, tail and cascode gates are sampled in PHI1 and held through the read. A resistive bias line there recovered from the folding nodes' swing with a time constant near 0.3 us, and the tail carried that onto the held REF1, which left a slow tail on out1 (doc/failures.md). The tail current is 46 uA into a 0.85 pF load.
 
 | IBIAS | ss, 1.7 V, 85 C, high passives | tt, 1.7 V, 85 C |
 |---|---|---|

@@ -128,7 +128,7 @@ The first drawing of the held-bias ota_fc in a 48 um column gave 0.94 mV of sett
 
 ## Folding sinks out of saturation at ff with high passives
 
-The crossings run found stage 1 settling to 0.94 mV at ff, 85 C and 1.9 V with high resistors and capacitors, and 1.06 mV at 1.7 V, where the 1 mV limit is missed (extracted, with the 1.3 pF load and IBIAS at 5 uA). ota_fc's open-loop gain there was 60 and 56 dB. The folding nodes sit at a level that the triode device XNST sets in the cascode bias, and which does not follow the sinks' poly degeneration: with high resistors the degeneration drop rose to 0.15 V and left the sinks 68 mV of Vds at 85 C, so they left saturation. XNST went from L 1.5 to 1.8 um, which lifts the folding nodes by about 13 mV: 0.71 mV at 1.7 V (extracted), with the reset-phase margin 65 degrees at ss_cold. Less degeneration (0.09 V instead of 0.13 V) did better on settling (0.56 mV) and lifted the open-loop gain at 0.23 VDD to 68.5 to 70.5 dB, but cost the reset phase 5.6 degrees at ss_cold (60.8 degrees), and 0.11 V still cost 4.5 degrees, so neither was kept. This crossing is now a corner of the channel's own configuration, with the project row settling_hot_fast.
+The crossings run found stage 1 settling to 0.94 mV at ff, 85 C and 1.9 V with high resistors and capacitors, and 1.06 mV at 1.7 V, where the 1 mV limit is missed (extracted, with the 1.3 pF load and IBIAS at 5 uA). ota_fc's open-loop gain there was 60 and 56 dB. The folding nodes sit at a level that the triode device XNST sets in the cascode bias, and which does not follow the sinks' poly degeneration: with high resistors the degeneration drop rose to 0.15 V and left the sinks 68 mV of Vds at 85 C, so they left saturation. XNST went from L 1.5 to 1.8 um, which lifts the folding nodes by about 13 mV: 0.71 mV at 1.7 V (extracted), with the reset-phase margin 65 degrees at ss_cold. Less degeneration (0.09 V instead of 0.13 V) did better on settling (0.56 mV) and lifted the open-loop gain at 0.23 VDD to 68.5 to 70.5 dB, but cost the reset phase 5.6 degrees at ss_cold (60.8 degrees), and 0.11 V still cost 4.5 degrees, so neither was kept. This crossing is now a corner of the channel's own configuration, with the project row settling_hot_fast. With IBIAS 10% low it still gave 0.996 mV there (`make bias-low`), so ota_fc's load went from 1 to 0.85 pF, which brings the nominal figure to 0.32 mV for 1 uV more read noise, with the reset-phase margin at 64 degrees or more.
 
 ## Read noise toward 60 uV
 
