@@ -136,12 +136,12 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - high
      - stage1_step took its settled value 80 ns after the sample point, at the end of a 2.4 us run, so a slow tail of about 0.3 us was hidden: 0.13 mV printed at ss_cold where out1 was 0.44 mV from its settled level, and 1.29 mV at ss with 1.7 V, 85 C and high passives. The input pair and folding devices work in weak inversion, where gm falls as the temperature rises, so hot is the settling corner.
      - The testbench runs to 8 us and judges out1 against the line that it follows from 5 us on (measure::settled_line), which must fit every point there within 5 uV, so a leakage drift of the held nodes lies on the line and a tail still dying out fails the run. The tail was ota_fc's sink gate line, which folding-node kicks moved with a 0.3 us time constant and which reached REF1 through the tail: ota_fc's sink, tail and cascode gates are now sampled in PHI1 and held through the read, the tail is 46 uA and the load 0.85 pF. Two project rows hold settling at 85 C.
-     - tests/measure.test (settled-line cases: a 130 ns step with a 0.23 us tail, drift of either sign, a record still moving, windows outside). Project rows settling_hot_slow (ss_cold corner at 85 C) and settling_hot_typical (tt at 1.7 V and 85 C), 1 mV each, beside settling at ss_cold. Before the fix, against the settled line: 0.51, 1.45 and 1.07 mV; after it, with the first stage extracted: 0.085, 0.35 and 0.18 mV (CI run at 178e13b). The crossings then found 1.06 mV at ff, 85 C and 1.7 V with high passives, where the folding sinks left saturation; that is fixed, and the crossing is a corner of the channel's configuration with the project row settling_hot_fast (0.71 mV in the same run). IBIAS 10% low and high: ``make bias-low``, ``make bias-high``, recorded in the datasheet; ss and tt at 85 C and 1.7 V are in ``make crossings``.
+     - tests/measure.test (settled-line cases: a 130 ns step with a 0.23 us tail, drift of either sign, a record still moving, windows outside). Project rows settling_hot_slow (ss_cold corner at 85 C) and settling_hot_typical (tt at 1.7 V and 85 C), 1 mV each, beside settling at ss_cold. Before the fix, against the settled line: 0.51, 1.45 and 1.07 mV; after it, with the first stage extracted: 0.03, 0.16 and 0.07 mV (CI run at 6262ebc). The crossings then found 1.06 mV at ff, 85 C and 1.7 V with high passives, where the folding sinks left saturation; that is fixed, and the crossing is a corner of the channel's configuration with the project row settling_hot_fast (0.32 mV in the same run). IBIAS 10% low and high: ``make bias-low``, ``make bias-high``, recorded in the datasheet; ss and tt at 85 C and 1.7 V are in ``make crossings``.
    * - R26
      - medium
      - The noise testbench took .noise at out1, so ota_5t, the buffer and the bias lines behind out1 were missing, and it added stage 2's hold kT/C, which is taken at PHI4 before both samples and cancels. It printed 88.3 and 96.7 uV at 27 and 85 C where the whole chain gave 101.1 and 111.3 uV. The trim testbench's decision noise and the model's read noise took the low figure.
      - .noise at OUTR with SHR tracking, double-sampled over SHR to SHS and referred by the gain from the follower gate to OUTR, plus the SHR and SHS kT/C; each block's part is printed; the hold term is dropped. The trim testbench and the model read the same post.
-     - noise testbench at 27 and 85 C (read_noise, read_noise_stretch and the project rows read_noise_target, 60 uV, and read_noise_target_hot, 70 uV); tests/measure.test (block-spectra cases). The trim testbench prints decision_noise_mv from it and the model its noise_rms. After the redesign of stage 2, the buffer and the held bias gates the read noise is 49.5 and 55.0 uV at 27 and 85 C (CI run at 178e13b).
+     - noise testbench at 27 and 85 C (read_noise, read_noise_stretch and the project rows read_noise_target, 60 uV, and read_noise_target_hot, 70 uV); tests/measure.test (block-spectra cases). The trim testbench prints decision_noise_mv from it and the model its noise_rms. After the redesign of stage 2, the buffer and the held bias gates the read noise is 50.5 and 56.1 uV at 27 C and 85 C (CI run at 6262ebc).
    * - R27
      - low
      - cal_sar's one-bit step tag came back to the last counted step's value after two CALCLK edges without STROBE, so an old vote decided a new step: with N = 1 the fourth edge gave 10110 where 10010 is right.

@@ -132,4 +132,4 @@ The crossings run found stage 1 settling to 0.94 mV at ff, 85 C and 1.9 V with h
 
 ## Read noise toward 60 uV
 
-The noise target is 60 uV at 27 C and 70 uV at 85 C at tt. Taken at OUTR, the design began at 101.1 and 111.3 uV. Two attempts on their own did not reach it (noise testbench, signoff sim at tt, schematic). Holding ota_fc's bias gates, raising its tail to 46 uA with a 1.3 pF load and degenerating the column sink gave 76.4 and 84.8 uV: ota_fc 41.4, column sink 19.2 and bias 13.2 uV at 27 C, with the stage-2 and buffer parts unchanged. Band-limiting stage 2 with 5 pF on out2, holding the gates of ota_5t's tail and the buffer's sink and putting 41 kOhm ahead of each hold capacitor gave 72.6 and 80.5 uV, because ota_fc, the column sink, the pixel and the bias cell still passed their noise up to stage 1's own band. Together the two gave 48.2 and 53.7 uV, because stage 2's 1 MHz band now also filters everything in front of it; with ota_fc's load cut to 1 pF for settling at 85 C the CI run at 178e13b gives 49.5 and 55.0 uV.
+The noise target is 60 uV at 27 C and 70 uV at 85 C at tt. Taken at OUTR, the design began at 101.1 and 111.3 uV. Two attempts on their own did not reach it (noise testbench, signoff sim at tt, schematic). Holding ota_fc's bias gates, raising its tail to 46 uA with a 1.3 pF load and degenerating the column sink gave 76.4 and 84.8 uV: ota_fc 41.4, column sink 19.2 and bias 13.2 uV at 27 C, with the stage-2 and buffer parts unchanged. Band-limiting stage 2 with 5 pF on out2, holding the gates of ota_5t's tail and the buffer's sink and putting 41 kOhm ahead of each hold capacitor gave 72.6 and 80.5 uV, because ota_fc, the column sink, the pixel and the bias cell still passed their noise up to stage 1's own band. Together the two gave 48.2 and 53.7 uV, because stage 2's 1 MHz band now also filters everything in front of it; with ota_fc's load cut to 0.85 pF for settling at 85 C the CI run at 6262ebc gives 50.5 and 56.1 uV.
