@@ -305,21 +305,20 @@ No row is missed at these corners. An earlier run of these crossings found stage
 
 ## Simulator tolerance
 
-The channel, trim, comparator and model testbenches run at reltol=1e-5 and stage1_step at 1e-4. `make tolerance` runs a test copy with every one of those tolerances halved (tests/cases/half_reltol.patch) at ff_hot, and its figures were compared sample by sample with the CI run at 6262ebc at the same corner (schematic with stage1, ota_fc and trim_dac extracted). stage1_step of the same test copy was also run at ss_cold (with its 85 C point), at tt (with 1.7 V and 85 C) and at ff, 85 C, 1.7 V with high passives, the corners of the settling rows.
+The channel, trim, comparator and model testbenches run at reltol=1e-5 and stage1_step at 1e-4. `make tolerance` runs a test copy with every one of those tolerances halved (tests/cases/half_reltol.patch) at ff_hot, and its figures were compared sample by sample with the CI run at 6262ebc at the same corner (schematic with stage1, ota_fc and trim_dac extracted). On the design of 178e13b, stage1_step of the same test copy was also run at the corners of the settling rows, where settle_error_mv moved by 0.2 uV or less.
 
 | testbench | figure | largest change |
 |---|---|---|
-| stage1_step, every settling corner | settle_error_mv | 0.2 uV |
-| stage1_step | gain | 0.004 V/V |
+| stage1_step | settle_error_mv, gain | 0 uV, 0.004 V/V |
 | comparator, 20 samples | offset_mv | 5.2 uV |
-| trim, 20 samples | column_offset_before_mv, offset_before_mv, normal_read_shift_mv | 12 uV |
-| trim, 20 samples | step_mv, half_range_mv | 13 uV, 0.20 mV |
-| trim, 20 samples | residual_mv, offset_after_mv, adc_offset_n63_mv | 21 uV |
+| trim, 20 samples | column_offset_before_mv, offset_before_mv, normal_read_shift_mv | 11 uV |
+| trim, 20 samples | step_mv, half_range_mv | 7 uV, 0.12 mV |
+| trim, 20 samples | residual_mv, offset_after_mv, adc_offset_n63_mv | 15 uV |
 | trim, 20 samples | adc_offset_rms_n1_mv to adc_offset_rms_n63_mv | 44 uV |
-| channel | dark, offset and supply figures | 4 uV or less, supply_step_gate_uv 0.004 uV |
-| channel | read3_output_mv (full scale, 0.75 V) | 113 uV |
+| channel | dark, offset and supply figures | 1 uV or less, supply_step_gate_uv 0.007 uV |
+| channel | read3_output_mv (full scale, 0.75 V) | 137 uV |
 
-No code or count changed. The model testbench's row is judged at tt only, so it has no CI figure at ff_hot to compare with; in the test copy it gave 0.86 mV at ff_hot.
+No code or count changed. The model testbench's row is judged at tt only, so it has no CI figure at ff_hot to compare with.
 
 ## Supply rejection
 
