@@ -1,16 +1,22 @@
-tetra-readout read noise at the held output, driven at the follower gate
+tetra-readout read noise at the held output, with the floating diffusion floating
 
-* the pixel's own reset device is tied off by VFD, so the photodiode's reset
-* kT/C stays out. Fixture resistors set the dc levels of the floating nodes
-* X1, X2, REF1 and REF2 and are kept silent with noisy=0.
+* FD floats as it does from the end of reset through both samples, so the follower's Cgs
+* pulls it along with COL. The reset device is off, which keeps the photodiode's reset kT/C
+* out. Fixture resistors set the dc levels of the floating nodes FD, X1, X2, REF1 and REF2
+* and are kept silent with noisy=0. The input is a current into FD, and the gain to OUTR
+* and the conversion gain come from the same deck.
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 IBIAS VDD IBIAS 5u
 RBIAS VDD IBIAS 100meg
 
-* follower gate, reset level
-VFD FD 0 dc {0.65*vdd} ac 1
+* floating diffusion at its reset level
+* 1e11 Ohm on about 2 fF puts the fixture's corner near 800 Hz, where the double sampling passes no noise
+IFD 0 FD dc 0 ac 1
+RFD FD FD_LEVEL 1e11 noisy=0
+VFD_LEVEL FD_LEVEL 0 {0.65*vdd}
+CPD FD 0 0.1f ; photodiode junction, as in the channel testbench
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
 CCOL COL 0 1p ; column line and the other pixels on it, an estimate
 
@@ -70,8 +76,8 @@ op
 set wr_singlescale
 set wr_vecnames
 ac lin 1 100k 100k
-wrdata gain.txt v(outr) v(out1)
-noise v(outr) VFD dec 20 10 1g 1
+wrdata gain.txt v(outr) v(out1) v(fd)
+noise v(outr) IFD dec 20 10 1g 1
 setplot noise1
 wrdata noise.txt all
 .endc

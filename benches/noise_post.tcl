@@ -3,17 +3,31 @@ source [file join [file dirname [file normalize [info script]]] .. scripts measu
 # arguments: cds interval, sample-and-hold capacitance
 lassign $argv interval sample_capacitance
 set boltzmann 1.380649e-23
+set electron_charge 1.602176634e-19
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 
-# mid-band gain from the follower gate to the held output
+# mid-band gain from the floating diffusion to the held output, and FD's capacitance seen by a
+# current into it (the follower's bootstrapped Cgs included), both at the ac point's frequency
 set gains [measure::read_table [file join $env(SIGNOFF_DIR) gain.txt]]
-set chain_gain [expr {hypot([lindex [measure::column $gains 1] 0], [lindex [measure::column $gains 2] 0])}]
-set out1_gain [expr {hypot([lindex [measure::column $gains 3] 0], [lindex [measure::column $gains 4] 0])}]
+set frequency [lindex [measure::column $gains 0] 0]
+lassign [measure::complex_point $gains 1] outr_real outr_imag
+lassign [measure::complex_point $gains 3] out1_real out1_imag
+lassign [measure::complex_point $gains 5] fd_real fd_imag
+set fd_gain [expr {hypot($fd_real, $fd_imag)}]
+if {$fd_gain == 0} {
+    error "noise: no signal at FD"
+}
+set chain_gain [expr {hypot($outr_real, $outr_imag) / $fd_gain}]
+set out1_gain [expr {hypot($out1_real, $out1_imag) / $fd_gain}]
 if {$chain_gain < 1} {
     error "noise: chain gain $chain_gain is too low to refer noise to the follower gate"
 }
+set fd_capacitance [measure::capacitance_seen $frequency $fd_real $fd_imag]
+set conversion_gain [expr {$electron_charge / $fd_capacitance}]
 puts "chain_gain = [format %.3f $chain_gain]"
 puts "out1_gain = [format %.3f $out1_gain]"
+puts "fd_capacitance_ff = [format %.4f [expr {1e15 * $fd_capacitance}]]"
+puts "conversion_gain_uv = [format %.3f [expr {1e6 * $conversion_gain}]]"
 
 # noise at OUTR with SHR tracking, double-sampled over SHR to SHS
 set table [measure::read_table [file join $env(SIGNOFF_DIR) noise.txt]]
@@ -36,4 +50,5 @@ puts "noise_tracking_uv = [format %.2f [expr {1e6 * $tracking}]]"
 puts "noise_held_samples_uv = [format %.2f [expr {1e6 * $samples}]]"
 set total [expr {hypot($tracking, $samples)}]
 puts "read_noise_uv = [format %.2f [expr {1e6 * $total}]]"
+puts "read_noise_electrons = [format %.3f [expr {$total / $conversion_gain}]]"
 puts "output_noise_uv = [format %.1f [expr {1e6 * $total * $chain_gain}]]"

@@ -65,6 +65,31 @@ proc measure::named_column {table name} {
     return [column $table $index]
 }
 
+# real and imaginary parts of a complex vector at the first point of an ac table,
+# from the two columns that wrdata writes for it
+proc measure::complex_point {table index} {
+    set real [lindex [column $table $index] 0]
+    set imag [lindex [column $table [expr {$index + 1}]] 0]
+    if {$real eq {}} {
+        error "measure: the ac table has no point"
+    }
+    return [list $real $imag]
+}
+
+# capacitance of a node seen by a 1 A ac current into it, from the node's voltage:
+# the imaginary part of the admittance over the angular frequency
+proc measure::capacitance_seen {frequency real imag} {
+    set magnitude [expr {$real ** 2 + $imag ** 2}]
+    if {$frequency <= 0 || $magnitude == 0} {
+        error "measure: capacitance_seen needs a positive frequency and a voltage"
+    }
+    set susceptance [expr {-$imag / $magnitude}]
+    if {$susceptance <= 0} {
+        error "measure: the node is not capacitive at $frequency Hz"
+    }
+    return [expr {$susceptance / (2 * acos(-1) * $frequency)}]
+}
+
 # linear interpolation at t; t must lie inside the record
 proc measure::sample {times values t} {
     set count [llength $times]
