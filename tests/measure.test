@@ -277,6 +277,32 @@ test slope-flat {no spread in x fails} -body {
     measure::slope_fit {0.01 0.01} {0.1 0.2}
 } -returnCodes error -match glob -result {*no spread*}
 
+# capacitance seen by a current
+test capacitance-seen {2 fF at 100 kHz from its voltage under 1 A} -body {
+    set imag [expr {-1.0 / (2 * acos(-1) * 1e5 * 2e-15)}]
+    near [measure::capacitance_seen 1e5 0.0 $imag] 2e-15 1e-20
+} -result 1
+
+test capacitance-seen-lossy {2 fF beside 1e11 Ohm keeps its 2 fF} -body {
+    set admittance_real 1e-11
+    set admittance_imag [expr {2 * acos(-1) * 1e5 * 2e-15}]
+    set magnitude [expr {$admittance_real ** 2 + $admittance_imag ** 2}]
+    near [measure::capacitance_seen 1e5 [expr {$admittance_real / $magnitude}] [expr {-$admittance_imag / $magnitude}]] 2e-15 1e-20
+} -result 1
+
+test capacitance-seen-inductive {a voltage that leads the current is not a capacitance} -body {
+    measure::capacitance_seen 1e5 0.0 1e6
+} -returnCodes error -match glob -result {*not capacitive*}
+
+test complex-point {real and imaginary columns of the first point} -body {
+    set path [makeFile " frequency v(fd) v(fd)\n 100000 0.25 -795774.7\n" point.txt]
+    measure::complex_point [measure::read_table $path] 1
+} -result {0.25 -795774.7}
+
+test complex-point-empty {an ac table with no point fails} -body {
+    measure::complex_point [dict create names {frequency v(fd) v(fd)} rows {}] 1
+} -returnCodes error -match glob -result {*no point*}
+
 # double-sampled noise
 proc flat_density {density top step} {
     set freqs {}
