@@ -10,19 +10,12 @@ set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 # current into it (the follower's bootstrapped Cgs included), both at the ac point's frequency
 set gains [measure::read_table [file join $env(SIGNOFF_DIR) gain.txt]]
 set frequency [lindex [measure::column $gains 0] 0]
-lassign [measure::complex_point $gains 1] outr_real outr_imag
-lassign [measure::complex_point $gains 3] out1_real out1_imag
-lassign [measure::complex_point $gains 5] fd_real fd_imag
-set fd_gain [expr {hypot($fd_real, $fd_imag)}]
-if {$fd_gain == 0} {
-    error "noise: no signal at FD"
-}
-set chain_gain [expr {hypot($outr_real, $outr_imag) / $fd_gain}]
-set out1_gain [expr {hypot($out1_real, $out1_imag) / $fd_gain}]
+set chain_gain [measure::point_gain $gains 1 5]
+set out1_gain [measure::point_gain $gains 3 5]
 if {$chain_gain < 1} {
     error "noise: chain gain $chain_gain is too low to refer noise to the follower gate"
 }
-set fd_capacitance [measure::capacitance_seen $frequency $fd_real $fd_imag]
+set fd_capacitance [measure::capacitance_seen $frequency {*}[measure::complex_point $gains 5]]
 set conversion_gain [expr {$electron_charge / $fd_capacitance}]
 puts "chain_gain = [format %.3f $chain_gain]"
 puts "out1_gain = [format %.3f $out1_gain]"

@@ -76,6 +76,17 @@ proc measure::complex_point {table index} {
     return [list $real $imag]
 }
 
+# magnitude of the gain between two complex vectors of an ac table at its first point
+proc measure::point_gain {table output input} {
+    lassign [complex_point $table $input] input_real input_imag
+    lassign [complex_point $table $output] output_real output_imag
+    set divisor [expr {hypot($input_real, $input_imag)}]
+    if {$divisor == 0} {
+        error "measure: no signal at the gain's input"
+    }
+    return [expr {hypot($output_real, $output_imag) / $divisor}]
+}
+
 # capacitance of a node seen by a 1 A ac current into it, from the node's voltage:
 # the imaginary part of the admittance over the angular frequency
 proc measure::capacitance_seen {frequency real imag} {

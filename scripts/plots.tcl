@@ -162,7 +162,7 @@ proc plots::noise {folder {highest 1e8} {parts 5}} {
         error "plots: [file join $folder post.log.cmd] gives no double-sampling interval"
     }
     set gains [measure::read_table [file join $folder gain.txt]]
-    set gain [expr {hypot([lindex [measure::column $gains 1] 0], [lindex [measure::column $gains 2] 0])}]
+    set gain [measure::point_gain $gains 1 5]
     if {$gain < 1} {
         error "plots: chain gain $gain is too low to refer noise to the follower gate"
     }

@@ -303,6 +303,15 @@ test complex-point-empty {an ac table with no point fails} -body {
     measure::complex_point [dict create names {frequency v(fd) v(fd)} rows {}] 1
 } -returnCodes error -match glob -result {*no point*}
 
+test point-gain {|12 - 16j| over |2j| is 10, and the other way round 0.1} -body {
+    set table [dict create names {frequency v(outr) v(outr) v(fd) v(fd)} rows {{1e5 12 -16 0 2}}]
+    list [near [measure::point_gain $table 1 3] 10 1e-12] [near [measure::point_gain $table 3 1] 0.1 1e-12]
+} -result {1 1}
+
+test point-gain-silent-input {a silent input gives no gain} -body {
+    measure::point_gain [dict create names {frequency a a b b} rows {{1e5 1 1 0 0}}] 1 3
+} -returnCodes error -match glob -result {*no signal*}
+
 # double-sampled noise
 proc flat_density {density top step} {
     set freqs {}

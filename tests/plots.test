@@ -52,11 +52,11 @@ proc step_folder {folder command {drift 0.0}} {
     write [file join $folder post.log.cmd] $command
 }
 
-# two blocks of flat spectra at out1 behind a gain of 10, and a sub-part that must not count
+# two blocks of flat spectra at OUTR behind a gain of 10 from FD, and a sub-part that must not count
 proc noise_folder {folder ota sink} {
     deck $folder
     write [file join $folder post.log.cmd] "cd /x && bash -e -o pipefail -c 'tclsh benches/noise_post.tcl 1.5e-6 200e-15 0.5e-12'\n"
-    write [file join $folder gain.txt] " frequency v(out1) v(out1)\n 1e5 6 -8\n"
+    write [file join $folder gain.txt] " frequency v(outr) v(outr) v(out1) v(out1) v(fd) v(fd)\n 1e5 12 -16 12 -16 0 2\n"
     set text " frequency frequency inoise_spectrum onoise_spectrum onoise.m.xa1.x1.msky130_fd_pr__nfet_01v8\
         onoise.m.xa1.x1.msky130_fd_pr__nfet_01v8.id onoise.m.xsink.x1.msky130_fd_pr__nfet_01v8\
         onoise.m.xsink.x2.msky130_fd_pr__nfet_01v8 onoise.m.xtrim.x1.msky130_fd_pr__nfet_01v8\n"
