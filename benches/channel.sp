@@ -24,7 +24,7 @@ RBIAS VDD IBIAS 100meg
 
 * pixel and photodiode
 XPIX FD COL RSTB SEL VRST VDDPIX VSS pixel
-CPD FD 0 0.1f ; photodiode junction; the pixel itself holds about 1.99 fF on FD, so FD totals 2.08 fF (77 uV per electron)
+CPD FD 0 0.72f ; the array's photodiode junction; the pixel itself holds about 1.36 fF on FD, so FD totals 2.08 fF (77 uV per electron)
 IPD FD 0 PWL(0 0
 + 62.100u 0 62.102u {150*qe/22n} 62.122u {150*qe/22n} 62.124u 0
 + 67.100u 0 67.102u {350*qe/22n} 67.122u {350*qe/22n} 67.124u 0

@@ -31,7 +31,7 @@ append text "
 .param [join [lmap bit {0 1 2 3 4} {format c%d=%d $bit [expr {($code >> $bit) & 1}]}]]
 
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
-CPD FD 0 0.1f
+CPD FD 0 0.72f ; the array's photodiode junction, as in the channel testbench
 IPD FD 0 PWL(0 0
 ${current})
 VSEL SEL 0 {vdd}

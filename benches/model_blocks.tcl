@@ -243,7 +243,7 @@ proc blocks::pixel {folder} {
 XBIAS IBIAS IB_COL IB_OTA1 IB_OTA2 IB_BUF IB_CMP VRST VREF1 VCM2 VRST2 VTL VTH VDD VSS bias
 
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
-CPD FD 0 0.1f
+CPD FD 0 0.72f ; the array's photodiode junction, as in the channel testbench
 IPD FD 0 PWL(0 0 2.1u 0 2.102u {charge/22n} 2.122u {charge/22n} 2.124u 0)
 VSEL SEL 0 {vdd}
 CCOL COL 0 1p

@@ -16,7 +16,7 @@ RBIAS VDD IBIAS 100meg
 IFD 0 FD dc 0 ac 1
 RFD FD FD_LEVEL 1e11 noisy=0
 VFD_LEVEL FD_LEVEL 0 {0.65*vdd}
-CPD FD 0 0.1f ; photodiode junction, as in the channel testbench
+CPD FD 0 0.72f ; the array's photodiode junction, as in the channel testbench
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
 CCOL COL 0 1p ; column line and the other pixels on it, an estimate
 

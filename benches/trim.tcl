@@ -27,7 +27,7 @@ RBIAS VDD IBIAS 100meg
 
 * pixel held in reset, as in calibration, except in the normal read
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
-CPD FD 0 0.1f
+CPD FD 0 0.72f ; the array's photodiode junction, as in the channel testbench
 CCOL COL 0 1p
 * normal=1 releases the reset at 0.5 us, as in a normal read
 VRSTB RSTB 0 PWL(0 0 0.5u 0 0.502u \{vdd*normal\})

@@ -1,8 +1,8 @@
 .subckt column_source COL IBN PHI1 VDD VSS
 
 * reference
-XMD IBN IBN REFSOURCE VSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2 uA, one quarter of the sink
-XRD REFSOURCE VSS VSS sky130_fd_pr__res_high_po_0p35 l=60 ; four times XRS, so the mirror keeps its ratio
+XMD IBN IBN REFSOURCE VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 ; 2 uA, one quarter of the sink
+XRD REFSOURCE VSS VSS sky130_fd_pr__res_high_po_0p35 l=72 ; four times XRS, so the mirror keeps its ratio
 
 * gate sampled during phi1 and held through the read
 * the mirror and bias noise is then frozen on the gate from 1.10 us on and cancels between SHR and SHS
@@ -16,7 +16,7 @@ XINV2N PHI1_GATE PHI1_BAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.121
 XINV2P PHI1_GATE PHI1_BAR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet about twice the nfet
 
 * sink
-XMS COL GATE SOURCE VSS sky130_fd_pr__nfet_01v8 W=24 L=4 nf=4 ad=3.48 as=5.22 pd=13.16 ps=19.74 ; 8 uA, L 4 um for 1/f, vdsat near 0.1 V
-* the degeneration takes about 0.13 V of the sink's headroom and cuts its drain noise to little more than the resistor's 4kT/R
-XRS SOURCE VSS VSS sky130_fd_pr__res_high_po_0p35 l=15 ; about 16 kOhm with its contact heads, gm R near 2.4
+XMS COL GATE SOURCE VSS sky130_fd_pr__nfet_01v8 W=48 L=4 nf=8 ad=6.96 as=8.7 pd=26.32 ps=32.9 ; 8 uA, L 4 um for 1/f, wide for a vdsat near 80 mV that pays for the larger degeneration
+* the degeneration takes about 0.15 V of the sink's headroom and cuts its drain noise to little more than the resistor's 4kT/R
+XRS SOURCE VSS VSS sky130_fd_pr__res_high_po_0p35 l=18 ; about 19 kOhm with its contact heads, gm R near 2.8
 .ends

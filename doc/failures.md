@@ -133,3 +133,9 @@ The crossings run found stage 1 settling to 0.94 mV at ff, 85 C and 1.9 V with h
 ## Read noise toward 60 uV
 
 The noise target is 60 uV at 27 C and 70 uV at 85 C at tt. Taken at OUTR, the design began at 101.1 and 111.3 uV. Two attempts on their own did not reach it (noise testbench, signoff sim at tt, schematic). Holding ota_fc's bias gates, raising its tail to 46 uA with a 1.3 pF load and degenerating the column sink gave 76.4 and 84.8 uV: ota_fc 41.4, column sink 19.2 and bias 13.2 uV at 27 C, with the stage-2 and buffer parts unchanged. Band-limiting stage 2 with 5 pF on out2, holding the gates of ota_5t's tail and the buffer's sink and putting 41 kOhm ahead of each hold capacitor gave 72.6 and 80.5 uV, because ota_fc, the column sink, the pixel and the bias cell still passed their noise up to stage 1's own band. Together the two gave 48.2 and 53.7 uV, because stage 2's 1 MHz band now also filters everything in front of it; with ota_fc's load cut to 0.85 pF for settling at 85 C the CI run at 6262ebc gives 50.5 and 56.1 uV.
+
+## Follower gate capacitance with FD floating
+
+With FD floating in the noise testbench, as it does through a read, the read noise rose to 89.95 uV at 27 C and about 100 uV at 85 C at tt, the pixel's part to 71.0 uV and the column sink's to 39.3 uV (signoff sim, schematic). The follower of W 2 um and L 0.5 um had 4.2 fF of Cgs against about 1.6 fF of other capacitance on FD, so FD followed COL by about 0.72 of Cgs's share, and a noise current at COL met only gm(1 - a) + gmb instead of gm + gmb. The follower is now of L 0.15 um, whose Cgs of about 1 fF is half of the rest of FD (a about 0.33), and the testbenches' photodiode junction went from 0.1 to 0.72 fF to keep FD at 2.08 fF. The read noise is then 55.7 and 62.7 uV at 27 and 85 C, with the pixel at 34.5 uV, the column sink at 16.9 uV and ota_fc at 34.1 uV at 27 C, and 77.0 uV per electron. The follower's 1/f part fell from 29.8 to about 11 uV, because FD's smaller total capacitance outweighs the smaller gate.
+
+Other followers were compared with the former sink on copies of the noise testbench's deck, each with its photodiode set for 77 uV per electron: W 1 um at L 0.15 um gave 53.2 uV at 27 C but put COL 47 mV lower at ss_cold, where the sink has the least headroom, and W 1.5 um at L 0.2 um and W 2 um at L 0.25 um gave 56.6 and 61.6 uV. A column sink of W 48 um on about 25 kOhm gave 55.1 and 61.9 uV, but left the sink 92 mV above its Vdsat at full scale at ss_cold (channel testbench), below the 0.1 V it needs. At ss_cold the short follower lifts COL by only 4 mV, against 54 mV at tt. The sink keeps W 48 um, whose Vdsat near 80 mV pays for part of its degeneration, on about 19 kOhm, which leaves 0.143 V at ss_cold.
