@@ -13,8 +13,9 @@ tetra-readout channel: power-up, calibration, check and normal reads
 .param qe=1.602e-19
 
 * supplies ramp from zero
-* the channel's supply steps by 1 mV between SHR and SHS of the read at 85 us, the pixel's in the read at 90 us
-VDD VDD 0 PWL(0 0 1u {vdd} 87.5u {vdd} 87.502u {vdd + 1m})
+* the channel's supply steps by 1 mV 0.5 us after SHR in the read at 85 us and again 0.1 us before the end
+* of SHS in the read at 110 us, the pixel's between SHR and SHS in the read at 90 us
+VDD VDD 0 PWL(0 0 1u {vdd} 87.5u {vdd} 87.502u {vdd + 1m} 113.4u {vdd + 1m} 113.402u {vdd + 2m})
 VDDPIX VDDPIX 0 PWL(0 0 1u {vdd} 92.5u {vdd} 92.502u {vdd + 1m})
 VSS VSS 0 0
 
@@ -35,7 +36,8 @@ CCOL COL 0 1p ; column line and the other pixels on it, an estimate
 XDUT COL VRST IBIAS PHI1 PHI2 PHI4 PHI4B SHR SHS TRIM AZ LATCH CODE0 CODE1 CODE2 CODE3 CODE4 CMP OUTR OUTS VDD VSS channel
 
 * successive-approximation logic
-* one decision a step (N = 1); after the normal reads, bypass loads code 0 and then code 31
+* one decision a step (N = 1); after the normal reads, bypass loads code 0 and then code 31, which the
+* last three reads keep
 XCAL CALCLK STROBE RST_N CAL_START CMP BYPASS LOAD LOAD LOAD LOAD LOAD VSS VSS VSS VSS VSS VSS
 + CODE0 CODE1 CODE2 CODE3 CODE4 DONE CHECKED COUNTED VDD VSS cal_logic
 
@@ -107,7 +109,7 @@ RLOAD LOAD_S LOAD 1k
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(cmp) i(vdd) @m.xdut.xsink.xms.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xsink.source)
 
 .control
-tran 2n 105u 0 10n
+tran 2n 115u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(outr) v(outs) v(col) v(fd) v(xdut.out1) v(done) v(counted) v(checked) v(calclk) v(cal_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(cmp) i(vdd)

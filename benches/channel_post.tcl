@@ -117,16 +117,28 @@ puts "full_scale_col_v = [format %.4f [at col $t]]"
 puts "sink_headroom_v = [format %.4f [expr {[at col $t] - $vdsat}]]"
 
 # dark reads after full scale: straight after it, as reference, with a 1 mV step of the channel's VDD
-# between SHR and SHS, and with the same step of the pixel's supply
+# 0.5 us after SHR, and with the same step of the pixel's supply; at code 31, a reference and a second
+# step of the channel's VDD 0.1 us before the end of SHS
+foreach read {10 11} {
+    set loaded [code_at [expr {($first_read + $read) * $period + 1e-6}]]
+    if {$loaded != 31} {
+        error "channel: bypass should hold code 31 in read $read, the code lines read $loaded"
+    }
+}
 set dark {}
-foreach read {4 5 6 7} {
+foreach read {4 5 6 7 10 11} {
     set t [expr {($first_read + $read) * $period + 3.55e-6}]
     lappend dark [expr {[at outr $t] - [at outs $t]}]
 }
-lassign $dark after_full_scale reference channel_step pixel_step
+lassign $dark after_full_scale reference after_shr pixel_step late_reference before_shs
 puts "dark_after_full_scale_mv = [format %.4f [expr {1e3 * ($after_full_scale - $reference)}]]"
-puts "supply_step_output_uv = [format %.2f [expr {1e6 * ($channel_step - $reference)}]]"
-puts "supply_step_gate_uv = [format %.3f [expr {1e6 * abs($channel_step - $reference) / $gain}]]"
+set worst 0.0
+foreach moment {after_shr before_shs} step [list [expr {$after_shr - $reference}] [expr {$before_shs - $late_reference}]] {
+    puts "supply_step_${moment}_output_uv = [format %.2f [expr {1e6 * $step}]]"
+    puts "supply_step_${moment}_gate_uv = [format %.3f [expr {1e6 * abs($step) / $gain}]]"
+    set worst [expr {max($worst, abs($step))}]
+}
+puts "supply_step_gate_uv = [format %.3f [expr {1e6 * $worst / $gain}]]"
 puts "pixel_supply_step_gate_uv = [format %.3f [expr {1e6 * abs($pixel_step - $reference) / $gain}]]"
 
 # out1 in the dark read after calibration, and in dark reads at the ends of the trim range
