@@ -65,7 +65,7 @@ model-gain-error:
 	$(MAKE) test-copy NAME=model_gain_error BENCH=model CORNERS=tt
 
 tolerance:
-	$(MAKE) test-copy NAME=half_reltol BENCH="stage1_step comparator trim channel model" CORNERS=ff_hot
+	$(MAKE) test-copy NAME=half_reltol BENCH="stage1_step output_settle comparator trim channel model" CORNERS=ff_hot
 
 # Every gain runs from the schematics, because the drawn stage1 holds 16 units. The lower gains
 # miss read_noise by design, so each run's exit status is passed over and the table's writer

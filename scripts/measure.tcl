@@ -1,7 +1,7 @@
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_table column sample phase_margin settle_error settled_line step_gain \
+    namespace export read_table column sample phase_margin settle_error settled_line settled_error step_gain \
         slope_fit cds_noise block_spectra lowest highest sigma mean sar_search \
         crossings average gaussian trim_figures named_column trip_from_trials search_trip largest_change
 }
@@ -202,6 +202,15 @@ proc measure::settled_line {times values t0 t1 tolerance} {
         error "measure: the record is not settled from $t0 to $t1 ([format %.3g [expr {1e6 * $worst}]] uV off its line)"
     }
     return [list $slope $intercept]
+}
+
+# signed distance of a record at t from the line that it follows once settled, fitted from t0 to t1
+proc measure::settled_error {times values t t0 t1 tolerance} {
+    if {$t >= $t0} {
+        error "measure: the sample at $t lies in or after the settling window from $t0"
+    }
+    lassign [settled_line $times $values $t0 $t1 $tolerance] slope intercept
+    return [expr {[sample $times $values $t] - $intercept - $slope * $t}]
 }
 
 # output change over the input's drop, between t_before and t_after

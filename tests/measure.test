@@ -177,6 +177,25 @@ test settled-reversed {a window that ends before it starts fails} -body {
     measure::settled_line $times $values 8e-6 5e-6 5e-6
 } -returnCodes error -match glob -result {*does not fit in the record}
 
+test settled-error-signed {a record that rises onto its line reads below it, one that falls reads above} -body {
+    lassign [tailed_step 0.1 -80.0] times rising
+    set falling [lmap v $rising {expr {2.5 - $v}}]
+    set expected [expr {0.8 * exp(-1.2e-6 / 130e-9) + 0.1 * exp(-1.2e-6 / 230e-9)}]
+    list [near [measure::settled_error $times $rising 2.32e-6 5e-6 8e-6 5e-6] [expr {-$expected}] 0.2e-6] \
+        [near [measure::settled_error $times $falling 2.32e-6 5e-6 8e-6 5e-6] $expected 0.2e-6]
+} -result {1 1}
+
+test settled-error-in-window {a sample inside the settling window fails} -body {
+    lassign [tailed_step 0.1 0.0] times values
+    measure::settled_error $times $values 6e-6 5e-6 8e-6 5e-6
+} -returnCodes error -result {measure: the sample at 6e-6 lies in or after the settling window from 5e-6}
+
+test settled-error-garbled {a record with a spike in its settling window fails} -body {
+    lassign [tailed_step 0.1 0.0] times values
+    lset values 6000 [expr {[lindex $values 6000] + 1e-3}]
+    measure::settled_error $times $values 2.32e-6 5e-6 8e-6 5e-6
+} -returnCodes error -match glob -result {measure: the record is not settled from 5e-6 to 8e-6 (*uV off its line)}
+
 # a flat settled record with two bumps of unequal size, given in either order
 proc bumped {first second} {
     set times {}
