@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16, a reading of the first landed channel added R17 to R20, a reading of the channel with its first stage drawn added R21 to R24, and a reading of the landed channel's measurements added R25 to R27. The revised calibration was reviewed once more (C1 to C5, second table). Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
+The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16, a reading of the first landed channel added R17 to R20, a reading of the channel with its first stage drawn added R21 to R24, a reading of the landed channel's measurements added R25 to R27, and a reading of the band-limited read added R29 and R30. The revised calibration was reviewed once more (C1 to C5, second table). Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,16 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - cal_sar's one-bit step tag came back to the last counted step's value after two CALCLK edges without STROBE, so an old vote decided a new step: with N = 1 the fourth edge gave 10110 where 10010 is right.
      - The tag moves on at a CALCLK edge only after a step that counted a vote, so a step without a strobe always decides low.
      - sar_bench (logic_bench): five cases with two and three steps that see no strobe, at N = 1 and N = 3, which fail on the old logic and pass on the new. sar_flow still routes with positive slack (logic rows).
+   * - R29
+     - medium
+     - The held output was never judged for settling: in a read near full scale OUTS stood 1.72 and 1.93 mV from its settled line at the end of SHS at ss and at ff, both at 1.7 V and 85 C with high passives, while out1 was within 0.45 and 0.66 mV. ota_5t at 14 uA on 5 pF left about 7 time constants between TRIM and the end of SHS.
+     - The output_settle testbench judges OUTS of a 900-electron read against the line that it follows while SHS keeps tracking. At 85 C stage 1's pole (about 0.18 us) and stage 2's (about 0.13 us) nearly coincide. ota_5t now has a 16 uA tail, an input pair of W 16 um and L 1.5 um and mirror pfets of W 16 um, which costs 4.1 uV of read noise at 27 C and 4.5 uV at 85 C and 2 uA of supply current (doc/failures.md).
+     - project rows output_settling (ss_cold and ff, 1.7 V, 85 C with high passives) and output_settling_hot_slow (ss_cold at 85 C), 1 mV each: 0.16, 0.96 and 0.78 mV, from 0.42, 1.93 and 1.72 mV (signoff sim, schematic with the drawn cells extracted). tests/measure.test (settled-error cases). The datasheet gives the figures by corner and the noise parts.
+   * - R30
+     - medium
+     - The supply step fell only 0.5 us after SHR. A step 0.1 us before the end of SHS gave 5.96 and 6.17 uV at the gate at tt and ss_cold, because XCSTEP carries about a fifth of a VDD step onto out2 and stage 2 has little time to take it back.
+     - The channel testbench steps VDD at both moments, the late one in a read at code 31 after a reference read at the same code, which lengthens the run by two reads and leaves every earlier read where it was. supply_step_gate_uv is the larger, and both are printed.
+     - project row supply_step (10 uV at most): 4.81, 5.03, 4.25 and 6.92 uV at tt, ss_cold, ff_hot and ff, 1.7 V, 85 C with high passives, all from the late step (signoff sim).
 
 Review of the revised calibration
 ---------------------------------

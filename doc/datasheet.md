@@ -167,6 +167,19 @@ The table gives stage1_step's settling error with the first stage extracted (sig
 
 ![stage 1 step at ss_cold](stage1_step_ss_cold.png)
 
+## Stage 2 and the held output
+
+A full-scale read must settle through both stages by the end of SHS. The output_settle testbench holds the channel in reset from power-up to 5 us, makes a dark read at code 16 and then a read of 900 electrons, in which SHS keeps tracking from 2.90 us to the end of the run at 8 us into the read. OUTS at 3.50 us is judged against the line that it follows from 5.5 to 8 us, which every point there must fit within 5 uV, as in stage1_step. The project rows output_settling (ss_cold and ff, 1.7 V, 85 C with high passives) and output_settling_hot_slow (ss_cold at 85 C) hold it to 1 mV, and the testbench prints BUF, out2 and out1 against their own lines beside it.
+
+At 85 C the two stages settle at nearly the same rate, stage 1 with a time constant near 0.18 us and stage 2 near 0.13 us with a 14 uA tail, and two poles that close multiply the error of the second stage. ota_5t now runs a 16 uA tail into an input pair of W 16 um and L 1.5 um, which gives more gm per current than the former W 8 um and L 2 um, with mirror pfets of W 16 um that keep XMO saturated with out2 at its dark level at 1.7 V. Stage 1's own error at the end of SHS, 0.34 mV at ss and 0.52 mV at ff (both at 85 C and 1.7 V), is left in every figure, and a faster ota_fc is the lever that would remove it.
+
+| output_settle_error_mv | tt | ss_cold | ss_cold at 85 C | ff, 1.7 V, 85 C, high passives |
+|---|---|---|---|---|
+| ota_5t at 14 uA, W 8 L 2 pair | 0.405 | 0.416 | 1.717 | 1.935 |
+| ota_5t at 16 uA, W 16 L 1.5 pair | 0.171 | 0.162 | 0.779 | 0.955 |
+
+The figures come from signoff sim on the schematic with stage1, ota_fc and trim_dac extracted. Halving reltol moved the figure at ff by 0.2 uV. The faster stage 2 widens the band of the read, which raises the read noise from 89.95 to 94.05 uV at 27 C and from 100.08 to 104.62 uV at 85 C (noise testbench at tt). Most of that is the pixel (70.96 to 74.28 uV at 27 C), the column sink (39.26 to 41.26 uV) and ota_fc (32.56 to 34.31 uV), whose noise stage 2 band-limits, and the gain from the follower gate to OUTR, 1.1% lower (10.98 at 27 C), because ota_5t's loop gain fell with the shorter pair. ota_5t's own part fell from 11.96 to 11.38 uV. The channel gain is 12.87 V/V at tt, and the end-point nonlinearity is 0.34, 0.36 and 0.41% at tt, ss_cold and ff_hot and 0.63% at ff, 1.7 V, 85 C with high passives, where XMN keeps about 35 mV above its Vdsat at full scale. The phase margin of stage 2 is 77.6 degrees or more at tt, ss_cold, ff_hot and the ff crossing.
+
 ## Read noise
 
 The read noise is taken at the held output that the column ADC reads. The noise testbench drives the follower gate directly, so the photodiode's reset kT/C is excluded, and runs .noise at OUTR with the channel in its amplify phase and SHR closed, so that every block and bias line in front of OUTR is counted. The spectrum is weighted by the double-sampling response over SHR to SHS (1.5 us) and referred to the follower gate by the mid-band gain from the gate to OUTR (about 11.1 at tt). The kT/C of the SHR and SHS capacitors (0.5 pF each) is added on top. The tracking noise at OUTR already holds part of that kT/C through the sample-and-hold's own resistors, so the total errs high by up to about 1 uV. Stage 2's reset kT/C is held at PHI4, before both samples, and cancels, so it is not added. The trim testbench sizes its decision noise and the model its read noise from the same post.
@@ -322,7 +335,14 @@ No code or count changed. The model testbench's row is judged at tt only, so it 
 
 ## Supply rejection
 
-A 1 mV step of the channel's VDD between SHR and SHS of a dark read moves OUTR minus OUTS by an amount that the channel testbench refers to the follower gate by the channel gain (project row supply_step, 10 uV at most). ota_fc's input pair sits in its own well tied to its tail, the trim plates rest on taps at VDD/640 and VDD/320, and ota_5t's reference VCM2 is sampled at the end of PHI4 and held through the read, so no reference that the first two stages hold between SHR and SHS follows the supply.
+A 1 mV step of the channel's VDD between SHR and SHS of a dark read moves OUTR minus OUTS by an amount that the channel testbench refers to the follower gate by the channel gain. The testbench steps VDD at two moments, 0.5 us after SHR in the calibrated read at 85 us and 0.1 us before the end of SHS in a read at code 31 that follows a reference read at the same code, and the project row supply_step (10 uV at most) takes the larger. ota_fc's input pair sits in its own well tied to its tail, the trim plates rest on taps at VDD/640 and VDD/320, and ota_5t's reference VCM2 is sampled at the end of PHI4 and held through the read, so no reference that the first two stages hold between SHR and SHS follows the supply. The late step is the larger, because XCSTEP carries about a fifth of a VDD step onto out2 and stage 2 has only 0.1 us to take it back.
+
+| supply step at the gate (uV) | tt | ss_cold | ff_hot | ff, 1.7 V, 85 C, high passives |
+|---|---|---|---|---|
+| 0.5 us after SHR | 2.79 | 2.02 | 3.99 | 0.90 |
+| 0.1 us before the end of SHS | 4.81 | 5.03 | 4.25 | 6.92 |
+
+With ota_5t at 14 uA the late step gave 5.96 uV at tt and 6.17 uV at ss_cold (signoff sim, channel testbench).
 
 The pixel array's supply is not part of the channel. FD takes about 0.3 of a step of the pixel's supply, through the follower's drain and the reset pfet's well, and the channel testbench prints pixel_supply_step_gate_uv for a 1 mV step between SHR and SHS. The pixel supply must therefore be held quiet between SHR and SHS to a small part of the read noise.
 
@@ -346,4 +366,4 @@ The pictures are written by `make layout-plots` (scripts/layout_png.py, with the
 
 ## Supply current
 
-The supply current is the mean VDD current over one read cycle of the whole-channel testbench, including the pixel follower's 8 uA and the 5 uA IBIAS. The noise redesign raised it from 98 to 125 uA at tt (CI run at 6262ebc), mostly in ota_fc's tail (25 to 46 uA), within the project row supply_current_budget of 130 uA.
+The supply current is the mean VDD current over one read cycle of the whole-channel testbench, including the pixel follower's 8 uA and the 5 uA IBIAS. The noise redesign raised it from 98 to 125 uA at tt (CI run at 6262ebc), mostly in ota_fc's tail (25 to 46 uA), within the project row supply_current_budget of 130 uA. ota_5t's tail went from 14 to 16 uA for the settling of the held output, which brings it to 127.2 uA (signoff sim at tt).

@@ -133,3 +133,13 @@ The crossings run found stage 1 settling to 0.94 mV at ff, 85 C and 1.9 V with h
 ## Read noise toward 60 uV
 
 The noise target is 60 uV at 27 C and 70 uV at 85 C at tt. Taken at OUTR, the design began at 101.1 and 111.3 uV. Two attempts on their own did not reach it (noise testbench, signoff sim at tt, schematic). Holding ota_fc's bias gates, raising its tail to 46 uA with a 1.3 pF load and degenerating the column sink gave 76.4 and 84.8 uV: ota_fc 41.4, column sink 19.2 and bias 13.2 uV at 27 C, with the stage-2 and buffer parts unchanged. Band-limiting stage 2 with 5 pF on out2, holding the gates of ota_5t's tail and the buffer's sink and putting 41 kOhm ahead of each hold capacitor gave 72.6 and 80.5 uV, because ota_fc, the column sink, the pixel and the bias cell still passed their noise up to stage 1's own band. Together the two gave 48.2 and 53.7 uV, because stage 2's 1 MHz band now also filters everything in front of it; with ota_fc's load cut to 0.85 pF for settling at 85 C the CI run at 6262ebc gives 50.5 and 56.1 uV.
+
+## Output settling at 85 C
+
+A full-scale read left OUTS 1.72 mV from its settled line at the end of SHS at ss, 1.7 V, 85 C with high passives, and 1.93 mV at ff, 1.7 V, 85 C with high passives (output_settle testbench, 14 uA in ota_5t). At 85 C stage 1 settles with a time constant near 0.18 us and stage 2 with one near 0.13 us. When two poles of a cascade lie that close, the second stage's error is several times the first's (out1 stood 0.45 mV from its line at ss). A probe run with ota_fc's load cut to 0.3 pF gave about 0.4 mV, so the slow pole is stage 1's, and no ota_5t can take OUTS much below out1's own error (0.50 mV at ff).
+
+An 18 uA tail with mirror pfets of W 10 um gave 1.06 and 1.28 mV and cost 2.5 uV of read noise at 27 C. A smaller load (XCL of 3 pF) gave 0.97 and 1.18 mV, with the same cost in band and more of ota_5t's own noise. Wider mirror pfets alone (W 16 um) barely moved the error (1.66 mV at ss, 85 C), and with the final pair they are worth 0.03 mV at ff.
+
+A pair of W 12 um and L 1.5 um on 16 uA gave 1.03 mV at ff, 1.7 V, 85 C with high passives, where W 16 um and L 1.5 um give 0.96 mV. A W 12 um pair on 18 uA gave 0.90 mV for another 1.1 uV of read noise and 2 uA, and it was not taken.
+
+A first cut of the testbench made three reads from power-up. The column sink and FD had not left the supply ramp by the third read, whose dark out1 sat 0.67 V above its level, so the testbench now holds the channel in reset until 5 us.
