@@ -139,3 +139,13 @@ The noise target is 60 uV at 27 C and 70 uV at 85 C at tt. Taken at OUTR, the de
 With FD floating in the noise testbench, as it does through a read, the read noise rose to 89.95 uV at 27 C and about 100 uV at 85 C at tt, the pixel's part to 71.0 uV and the column sink's to 39.3 uV (signoff sim, schematic). The follower of W 2 um and L 0.5 um had 4.2 fF of Cgs against about 1.6 fF of other capacitance on FD, so FD followed COL by about 0.72 of Cgs's share, and a noise current at COL met only gm(1 - a) + gmb instead of gm + gmb. The follower is now of L 0.15 um, whose Cgs of about 1 fF is half of the rest of FD (a about 0.33), and the testbenches' photodiode junction went from 0.1 to 0.72 fF to keep FD at 2.08 fF. The read noise is then 55.7 and 62.7 uV at 27 and 85 C, with the pixel at 34.5 uV, the column sink at 16.9 uV and ota_fc at 34.1 uV at 27 C, and 77.0 uV per electron. The follower's 1/f part fell from 29.8 to about 11 uV, because FD's smaller total capacitance outweighs the smaller gate.
 
 Other followers were compared with the former sink on copies of the noise testbench's deck, each with its photodiode set for 77 uV per electron: W 1 um at L 0.15 um gave 53.2 uV at 27 C but put COL 47 mV lower at ss_cold, where the sink has the least headroom, and W 1.5 um at L 0.2 um and W 2 um at L 0.25 um gave 56.6 and 61.6 uV. A column sink of W 48 um on about 25 kOhm gave 55.1 and 61.9 uV, but left the sink 92 mV above its Vdsat at full scale at ss_cold (channel testbench), below the 0.1 V it needs. At ss_cold the short follower lifts COL by only 4 mV, against 54 mV at tt. The sink keeps W 48 um, whose Vdsat near 80 mV pays for part of its degeneration, on about 19 kOhm, which leaves 0.143 V at ss_cold.
+
+## Output settling at 85 C
+
+A full-scale read left OUTS 1.72 mV from its settled line at the end of SHS at ss, 1.7 V, 85 C with high passives, and 1.93 mV at ff, 1.7 V, 85 C with high passives (output_settle testbench, 14 uA in ota_5t). At 85 C stage 1 settles with a time constant near 0.18 us and stage 2 with one near 0.13 us. When two poles of a cascade lie that close, the second stage's error is several times the first's (out1 stood 0.45 mV from its line at ss). A probe run with ota_fc's load cut to 0.3 pF gave about 0.4 mV, so the slow pole is stage 1's, and no ota_5t can take OUTS much below out1's own error (0.50 mV at ff).
+
+An 18 uA tail with mirror pfets of W 10 um gave 1.06 and 1.28 mV and cost 2.5 uV of read noise at 27 C. A smaller load (XCL of 3 pF) gave 0.97 and 1.18 mV, with the same cost in band and more of ota_5t's own noise. Wider mirror pfets alone (W 16 um) barely moved the error (1.66 mV at ss, 85 C), and with the final pair they are worth 0.03 mV at ff.
+
+A pair of W 12 um and L 1.5 um on 16 uA gave 1.03 mV at ff, 1.7 V, 85 C with high passives, where W 16 um and L 1.5 um give 0.96 mV. A W 12 um pair on 18 uA gave 0.90 mV for another 1.1 uV of read noise and 2 uA, and it was not taken.
+
+A first cut of the testbench made three reads from power-up. The column sink and FD had not left the supply ramp by the third read, whose dark out1 sat 0.67 V above its level, so the testbench now holds the channel in reset until 5 us.
