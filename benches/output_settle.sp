@@ -18,7 +18,7 @@ RBIAS VDD IBIAS 100meg
 
 * pixel and photodiode, 900 electrons at TRIM of the last read
 XPIX FD COL RSTB SEL VRST VDD VSS pixel
-CPD FD 0 0.1f
+CPD FD 0 0.72f ; the array's photodiode junction, as in the channel testbench
 IPD FD 0 PWL(0 0 12.100u 0 12.102u {900*qe/22n} 12.122u {900*qe/22n} 12.124u 0)
 CCOL COL 0 1p
 
