@@ -30,7 +30,7 @@ clean:
 # each block's shortest testbench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high ss_hot_low_supply tt_hot_low_supply \
 	ff_hot_low_supply_passives_high
-CROSSING_BENCHES := stage1_step ota1_loop ota2_loop trim channel
+CROSSING_BENCHES := stage1_step ota1_loop ota2_loop output_settle trim channel
 
 crossings: rtl
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
