@@ -171,20 +171,37 @@ The table gives stage1_step's settling error with the first stage extracted (sig
 
 A full-scale read must settle through both stages by the end of SHS. The output_settle testbench holds the channel in reset from power-up to 5 us, makes a dark read at code 16 and then a read of 900 electrons, in which SHS keeps tracking from 2.90 us to the end of the run at 8 us into the read. OUTS at 3.50 us is judged against the line that it follows from 5.5 to 8 us, which every point there must fit within 5 uV, as in stage1_step. The project rows output_settling (ss_cold and ff, 1.7 V, 85 C with high passives) and output_settling_hot_slow (ss_cold at 85 C) hold it to 1 mV, and the testbench prints BUF, out2 and out1 against their own lines beside it.
 
-At 85 C the two stages settle at nearly the same rate, stage 1 with a time constant near 0.18 us and stage 2 near 0.13 us with a 14 uA tail, and two poles that close multiply the error of the second stage. ota_5t now runs a 16 uA tail into an input pair of W 16 um and L 1.5 um, which gives more gm per current than the former W 8 um and L 2 um, with mirror pfets of W 16 um that keep XMO saturated with out2 at its dark level at 1.7 V. Stage 1's own error at the end of SHS, 0.34 mV at ss and 0.52 mV at ff (both at 85 C and 1.7 V), is left in every figure, and a faster ota_fc is the lever that would remove it.
+At 85 C the two stages settle at nearly the same rate, stage 1 with a time constant near 0.18 us and stage 2 near 0.13 us with a 14 uA tail, and two poles that close multiply the error of the second stage. ota_5t therefore runs a 16 uA tail into an input pair of W 16 um and L 1.5 um, which gives more gm per current than the former W 8 um and L 2 um, with mirror pfets of W 16 um that keep XMO saturated with out2 at its dark level at 1.7 V. The read timing is unchanged. The pixel of the read-noise design below settles COL faster as well, because its floating gate follows COL less.
 
 | output_settle_error_mv | tt | ss_cold | ss_cold at 85 C | ff, 1.7 V, 85 C, high passives |
 |---|---|---|---|---|
-| ota_5t at 14 uA, W 8 L 2 pair | 0.405 | 0.416 | 1.717 | 1.935 |
-| ota_5t at 16 uA, W 16 L 1.5 pair | 0.171 | 0.162 | 0.779 | 0.955 |
+| former pixel, ota_5t at 14 uA, W 8 L 2 pair | 0.405 | 0.416 | 1.717 | 1.935 |
+| former pixel, ota_5t at 16 uA, W 16 L 1.5 pair | 0.171 | 0.162 | 0.779 | 0.955 |
+| pixel of L 0.15 um, ota_5t at 14 uA | | | 0.751 | 1.052 |
+| pixel of L 0.15 um, ota_5t at 16 uA | | 0.032 | 0.213 | 0.375 |
 
-The figures come from signoff sim on the schematic with stage1, ota_fc and trim_dac extracted. Halving reltol moved the figure at ff by 0.2 uV. The faster stage 2 widens the band of the read, which raises the read noise from 89.95 to 94.05 uV at 27 C and from 100.08 to 104.62 uV at 85 C (noise testbench at tt). Most of that is the pixel (70.96 to 74.28 uV at 27 C), the column sink (39.26 to 41.26 uV) and ota_fc (32.56 to 34.31 uV), whose noise stage 2 band-limits, and the gain from the follower gate to OUTR, 1.1% lower (10.98 at 27 C), because ota_5t's loop gain fell with the shorter pair. ota_5t's own part fell from 11.96 to 11.38 uV. The channel gain is 12.87 V/V at tt, and the end-point nonlinearity is 0.34, 0.36 and 0.41% at tt, ss_cold and ff_hot and 0.63% at ff, 1.7 V, 85 C with high passives, where XMN keeps about 35 mV above its Vdsat at full scale. The phase margin of stage 2 is 77.6 degrees or more at tt, ss_cold, ff_hot and the ff crossing.
+The figures come from signoff sim on the schematic with stage1, ota_fc and trim_dac extracted; the CI run's figures of the last line are under Figures by corner. Halving reltol moved the figure at ff by 0.2 uV. The faster stage 2 widens the band of the read, which raised the read noise by 4.1 uV at 27 C and 4.5 uV at 85 C (noise testbench at tt, FD floating, former pixel), mostly in the parts of the pixel, the column sink and ota_fc, whose noise stage 2 band-limits, and through a gain from FD to OUTR 1.1% lower, because ota_5t's loop gain fell with the shorter pair. ota_5t's own part fell slightly. The phase margin of stage 2 stays above 77 degrees at every corner (ota2_phase_margin).
 
 ## Read noise
 
-The read noise is taken at the held output that the column ADC reads. The noise testbench drives the follower gate directly, so the photodiode's reset kT/C is excluded, and runs .noise at OUTR with the channel in its amplify phase and SHR closed, so that every block and bias line in front of OUTR is counted. The spectrum is weighted by the double-sampling response over SHR to SHS (1.5 us) and referred to the follower gate by the mid-band gain from the gate to OUTR (about 11.1 at tt). The kT/C of the SHR and SHS capacitors (0.5 pF each) is added on top. The tracking noise at OUTR already holds part of that kT/C through the sample-and-hold's own resistors, so the total errs high by up to about 1 uV. Stage 2's reset kT/C is held at PHI4, before both samples, and cancels, so it is not added. The trim testbench sizes its decision noise and the model its read noise from the same post.
+The read noise is taken at the held output that the column ADC reads, with FD floating as it does from the end of reset through both samples. The noise testbench holds FD at its reset level through a noiseless 1e11 Ohm fixture, keeps the reset pfet off, so the photodiode's reset kT/C is excluded, and drives FD with an ac current. It runs .noise at OUTR with the channel in its amplify phase and SHR closed, so that every block and bias line in front of OUTR is counted. The spectrum is weighted by the double-sampling response over SHR to SHS (1.5 us) and referred to FD by the mid-band gain from FD to OUTR of the same deck (about 10.9 at tt). The kT/C of the SHR and SHS capacitors (0.5 pF each) is added on top. The tracking noise at OUTR already holds part of that kT/C through the sample-and-hold's own resistors, so the total errs high by up to about 1 uV. Stage 2's reset kT/C is held at PHI4, before both samples, and cancels, so it is not added. The conversion gain is q over FD's capacitance as the current into FD sees it at 100 kHz, with the follower's Cgs bootstrapped, and the read noise is also printed in electrons. The trim testbench sizes its decision noise and the model its read noise from the same post.
 
-Two things keep the read noise low. Stage 2 carries a 5 pF load on out2, which sets the noise band of the whole read near 1 MHz, wide enough for the signal to settle between TRIM and the end of SHS, and each hold capacitor tracks behind 41 kOhm of poly, so the buffer's noise reaches the samples through a narrow band. Every bias gate that feeds a gm in the signal path is sampled and held through the read: the column sink's and ota_fc's gates in PHI1, ota_5t's tail and the buffer's sink in PHI4. Their noise and that of the bias cell behind them are then frozen before SHR and cancel, and the noise testbench holds each of these gates through a noiseless 1 GOhm fixture.
+A driven gate hides the follower's bootstrap. The follower's Cgs pulls the floating FD along with COL, so a noise current at COL (the follower's own and the column sink's) meets gm (1 - a) + gmb, with a = Cgs / (Cgs + C_other), instead of gm + gmb. The former follower (W 2 um, L 0.5 um) had 4.2 fF of Cgs against about 1.6 fF of other capacitance on FD, and gave 89.95 uV at 27 C and about 100 uV at 85 C with FD floating where the driven testbench gave 50.5 and 56.1 uV. The follower is now of L 0.15 um, whose Cgs of about 1 fF is near half of FD's other capacitance (a about 0.33), and the column sink is W 48 um on about 19 kOhm of degeneration, which still leaves 0.14 V of headroom at full scale at ss_cold (sink_headroom).
+
+Two things keep the rest of the chain quiet. Stage 2 carries a 5 pF load on out2, which sets the noise band of the whole read near 1 MHz, wide enough for the signal to settle between TRIM and the end of SHS, and each hold capacitor tracks behind 41 kOhm of poly, so the buffer's noise reaches the samples through a narrow band. Every bias gate that feeds a gm in the signal path is sampled and held through the read: the column sink's and ota_fc's gates in PHI1, ota_5t's tail and the buffer's sink in PHI4. Their noise and that of the bias cell behind them are then frozen before SHR and cancel, and the noise testbench holds each of these gates through a noiseless 1 GOhm fixture.
+
+The figures assume this pixel, which belongs to the array and stays a schematic:
+
+| pixel | value |
+|---|---|
+| follower | nfet_01v8_lvt, W 2 um, L 0.15 um, about 7.7 uA from the column sink, Cgs about 1 fF |
+| select | nfet_01v8, W 1 um, L 0.15 um |
+| reset | pfet_01v8_lvt, W 0.42 um, L 0.5 um, to VRST = 0.65 VDD |
+| photodiode junction on FD | 0.72 fF (testbench element) |
+| FD, as a current into it sees it | 2.08 fF |
+| conversion gain | 77.0 uV/e- at tt (project row conversion_gain, 77 uV/e- within 3%) |
+
+The follower is a minimum-length device. The kit's models carry its thermal and 1/f noise, but not random telegraph noise, which a minimum-length gate shows more often than a longer one, so a pixel array built on it should be checked for telegraph noise on silicon.
 
 <!-- noise -->
 Generated by scripts/results_table.tcl from the noise testbench of the run in build/signoff/channel, at tt, in uV rms at the follower gate. A block's part is its devices' noise at OUTR, double-sampled and referred by the gain to OUTR.
@@ -208,7 +225,7 @@ Generated by scripts/results_table.tcl from the noise testbench of the run in bu
 | gain from the follower gate to OUTR | 11.130 | 11.021 |
 <!-- end of noise -->
 
-The design's target is 60 uV at 27 C and 70 uV at 85 C at tt (0.78 and 0.91 e- at 77 uV/e-), held by the project rows read_noise_target and read_noise_target_hot. The reference paper gives 48.5 uV at the same conversion gain.
+The design's target is 60 uV at 27 C and 70 uV at 85 C at tt (0.78 and 0.91 e- at 77 uV/e-), judged with FD floating by the project rows read_noise_target and read_noise_target_hot. The reference paper gives 48.5 uV at the same conversion gain.
 
 ![noise parts](noise_parts.png)
 
