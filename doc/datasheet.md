@@ -231,11 +231,11 @@ The design's target is 60 uV at 27 C and 70 uV at 85 C at tt (0.78 and 0.91 e- a
 
 ![noise spectrum](noise_spectrum.png)
 
-The first stage's gain sets how much of the noise behind it is divided away. `make noise-gain` runs test copies with C1 of 2, 4 and 8 units beside the design's 16, all four from their schematics at tt and 27 C, and the plot sets them beside the figures of "A Low-Noise Signal Readout Circuit Using Double-Stage Noise Cancelling Architecture for CMOS Image Sensors", Section IV: 250 uV with a single stage and 34.2 uV at a gain of 16.
+The first stage's gain sets how much of the noise behind it is divided away. `make noise-gain` runs test copies with C1 of 2, 4 and 8 units beside the design's 16, all four from their schematics at tt and 27 C with FD floating, and the plot sets them beside the figures of "A Low-Noise Signal Readout Circuit Using Double-Stage Noise Cancelling Architecture for CMOS Image Sensors", Section IV: 250 uV with a single stage and 34.2 uV at a gain of 16.
 
 | gain of stage 1 | 2 | 4 | 8 | 16 |
 |---|---|---|---|---|
-| read noise (uV) | 202.4 | 113.2 | 71.1 | 50.8 |
+| read noise (uV) | 212.4 | 122.5 | 80.3 | 59.0 |
 
 ![read noise against the first stage's gain](noise_gain.png)
 
