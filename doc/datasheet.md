@@ -324,12 +324,12 @@ No row is missed at these corners. An earlier run of these crossings found stage
 
 ## Other runs outside CI
 
-| target | test copy | result, on the design of commit 6262ebc |
-|---|---|---|
-| `make bias-low`, `make bias-high` | IBIAS at 4.5 and 5.5 uA in stage1_step | see Stage 1 |
-| `make noise-gain` | C1 of 2, 4 and 8 units, all gains from their schematics | see Read noise |
-| `make short-sinks` | column and folding sinks of L 1 um | read noise 52.4 and 58.0 uV at 27 and 85 C, against 50.8 uV at 27 C with the design's sinks, also from schematics (`make noise-gain`, gain 16); limit 200 uV and target rows 60 and 70 uV met |
-| `make model-gain-error` | the model's first-stage gain 1% high | ramp_error_mv 8.68 mV, so model_agreement (3 mV) catches it |
+| target | test copy | design | result |
+|---|---|---|---|
+| `make bias-low`, `make bias-high` | IBIAS at 4.5 and 5.5 uA in stage1_step | commit 6262ebc; stage 1 has not changed since | see Stage 1 |
+| `make noise-gain` | C1 of 2, 4 and 8 units, all gains from their schematics, FD floating | the CI run's | see Read noise |
+| `make short-sinks` | column and folding sinks of L 1 um | the CI run's | read noise 60.1 and 67.6 uV at 27 and 85 C with FD floating, against 59.0 uV at 27 C with the design's sinks, also from schematics (`make noise-gain`, gain 16); read_noise and read_noise_target_hot met, read_noise_target (60 uV) missed by 0.1 uV |
+| `make model-gain-error` | the model's first-stage gain 1% high | commit 6262ebc | ramp_error_mv 8.68 mV, so model_agreement (3 mV) catches it |
 
 `make threshold-shift` (a +1 mV threshold on one comparator input device, where cal_clocks stayed at 6 at tt, ss_cold and ff_hot) was last run on the design of commit 3c24bcf and not again after the noise redesign.
 
