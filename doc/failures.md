@@ -142,10 +142,10 @@ Other followers were compared with the former sink on copies of the noise testbe
 
 ## Output settling at 85 C
 
-A full-scale read left OUTS 1.72 mV from its settled line at the end of SHS at ss, 1.7 V, 85 C with high passives, and 1.93 mV at ff, 1.7 V, 85 C with high passives (output_settle testbench, 14 uA in ota_5t). At 85 C stage 1 settles with a time constant near 0.18 us and stage 2 with one near 0.13 us. When two poles of a cascade lie that close, the second stage's error is several times the first's (out1 stood 0.45 mV from its line at ss). A probe run with ota_fc's load cut to 0.3 pF gave about 0.4 mV, so the slow pole is stage 1's, and no ota_5t can take OUTS much below out1's own error (0.50 mV at ff).
+With the former pixel follower (L 0.5 um), a full-scale read left OUTS 1.72 mV from its settled line at the end of SHS at ss, 1.7 V, 85 C with high passives, and 1.93 mV at ff, 1.7 V, 85 C with high passives (output_settle testbench, 14 uA in ota_5t). At 85 C stage 1 settles with a time constant near 0.18 us and stage 2 with one near 0.13 us. When two poles of a cascade lie that close, the second stage's error is several times the first's (out1 stood 0.45 mV from its line at ss). A probe run with ota_fc's load cut to 0.3 pF gave about 0.4 mV, so the slow pole is stage 1's, and no ota_5t can take OUTS much below out1's own error (0.50 mV at ff).
 
 An 18 uA tail with mirror pfets of W 10 um gave 1.06 and 1.28 mV and cost 2.5 uV of read noise at 27 C. A smaller load (XCL of 3 pF) gave 0.97 and 1.18 mV, with the same cost in band and more of ota_5t's own noise. Wider mirror pfets alone (W 16 um) barely moved the error (1.66 mV at ss, 85 C), and with the final pair they are worth 0.03 mV at ff.
 
-A pair of W 12 um and L 1.5 um on 16 uA gave 1.03 mV at ff, 1.7 V, 85 C with high passives, where W 16 um and L 1.5 um give 0.96 mV. A W 12 um pair on 18 uA gave 0.90 mV for another 1.1 uV of read noise and 2 uA, and it was not taken.
+A pair of W 12 um and L 1.5 um on 16 uA gave 1.03 mV at ff, 1.7 V, 85 C with high passives, where W 16 um and L 1.5 um give 0.96 mV. A W 12 um pair on 18 uA gave 0.90 mV for another 1.1 uV of read noise and 2 uA, and it was not taken. With the pixel follower of L 0.15 um, whose floating gate follows COL less, the W 16 um pair on 16 uA gives 0.21 mV at ss and 0.38 mV at ff, both at 1.7 V and 85 C, where the former ota_5t still gives 0.75 and 1.05 mV.
 
 A first cut of the testbench made three reads from power-up. The column sink and FD had not left the supply ramp by the third read, whose dark out1 sat 0.67 V above its level, so the testbench now holds the channel in reset until 5 us.
