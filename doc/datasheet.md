@@ -294,33 +294,35 @@ cal_sar is synthesised and routed on sky130hd by benches/sar_flow.tcl through Op
 
 ## Crossings of the ranges
 
-Each block's shortest testbench was also run once outside CI, with `make crossings` (each bench at each corner with `signoff sim mk/crossings.toml BENCH --corner CORNER --samples 0`), at corners that combine the specification's ranges differently from the locked ones. The figures below are from the run on the design of commit 6262ebc, with stage1, ota_fc and trim_dac extracted and the other blocks from their schematics; trim figures are the nominal sample's.
+Each block's shortest testbench was also run once outside CI, with `make crossings` (each bench at each corner with `signoff sim mk/crossings.toml BENCH --corner CORNER --samples 0`), at corners that combine the specification's ranges differently from the locked ones. The figures below are from the run on the design of the CI run named in the README, with stage1, ota_fc and trim_dac extracted and the other blocks from their schematics; trim figures are the nominal sample's.
 
 | figure | ff, 85 C, 1.7 V | ss, -20 C, 1.7 V, passives low | ff, 85 C, 1.9 V, passives high | ss, 85 C, 1.7 V, passives high | tt, 85 C, 1.7 V |
 |---|---|---|---|---|---|
 | stage1_step gain | 15.942 | 16.018 | 15.936 | 15.949 | 15.944 |
-| stage1_step settle_error_mv | 0.0333 | 0.0031 | 0.279 | 0.1569 | 0.0744 |
-| ota1_loop margin, amplify (deg) | 75.03 | 73.98 | 74.33 | 76.92 | 75.74 |
-| ota1_loop margin, reset (deg) | 69.44 | 64.42 | 72.67 | 68.97 | 69.42 |
-| ota2_loop margin, hold (deg) | 98.17 | 97.6 | 98.5 | 98.71 | 98.44 |
-| ota2_loop margin, reset (deg) | 84.73 | 81.03 | 86.31 | 84 | 84.54 |
-| trim step_mv | 0.3863 | 0.4225 | 0.4968 | 0.4375 | 0.4071 |
-| trim half_range_mv | 5.9881 | 6.5481 | 7.6998 | 6.7811 | 6.3102 |
-| trim column_offset_before_mv | 0.8405 | 0.115 | 0.5823 | 0.2148 | 0.5409 |
-| trim normal_read_shift_mv | -1.0037 | -0.119 | -1.0781 | -0.6846 | -0.8509 |
-| trim decision_noise_mv | 0.6565 | 0.5476 | 0.5758 | 0.5752 | 0.6123 |
-| channel gain | 12.656 | 13.037 | 12.876 | 12.777 | 12.732 |
+| stage1_step settle_error_mv | 0.0244 | 0.002 | 0.2286 | 0.1238 | 0.0563 |
+| ota1_loop margin, amplify (deg) | 75.36 | 74.34 | 74.75 | 77.29 | 76.1 |
+| ota1_loop margin, reset (deg) | 71.93 | 68.18 | 76.39 | 73.16 | 72.86 |
+| ota2_loop margin, hold (deg) | 97.25 | 97.2 | 98.26 | 98.39 | 97.84 |
+| ota2_loop margin, reset (deg) | 80.37 | 75.5 | 82.83 | 79.85 | 80.35 |
+| output_settle output_settle_error_mv | 0.031 | 0.0024 | 0.3861 | 0.2127 | 0.0784 |
+| trim step_mv | 0.4027 | 0.4235 | 0.5052 | 0.4442 | 0.4239 |
+| trim half_range_mv | 6.2416 | 6.5637 | 7.83 | 6.8846 | 6.5704 |
+| trim column_offset_before_mv | 0.8303 | 0.1529 | 0.6432 | 0.2004 | 0.5466 |
+| trim normal_read_shift_mv | -1.0504 | -0.1219 | -1.0843 | -0.6886 | -0.8946 |
+| trim decision_noise_mv | 0.7506 | 0.6081 | 0.6627 | 0.6515 | 0.697 |
+| channel gain | 12.594 | 12.839 | 12.829 | 12.654 | 12.6 |
 | channel cal_clocks | 6 | 6 | 6 | 6 | 6 |
-| channel read3_col_drop_mv | 57.568 | 56.317 | 59.758 | 56.604 | 57.113 |
-| channel full_scale_nonlinearity_pct | 0.4427 | 0.3142 | 0.1503 | 0.3433 | 0.3846 |
-| channel sink_headroom_v | 0.266 | 0.1897 | 0.3512 | 0.1704 | 0.2185 |
-| channel out1_dark_min_v | 0.4154 | 0.4145 | 0.459 | 0.4125 | 0.414 |
-| channel held_move_mv | 0.034 | 0.013 | 0.042 | 0.01 | 0.0171 |
-| channel supply_step_gate_uv | 0.912 | 4.105 | 0.741 | 0.612 | 0.135 |
-| channel dark_output_mv | -0.712 | 0.201 | -0.546 | -0.47 | -0.491 |
-| channel dark_after_full_scale_mv | 0.0016 | 0.0011 | -0.0656 | -0.0822 | -0.0123 |
+| channel read3_col_drop_mv | 55.539 | 57.919 | 57.444 | 57.295 | 57.133 |
+| channel full_scale_nonlinearity_pct | 0.4858 | 0.48 | 0.1663 | 0.6918 | 0.6881 |
+| channel sink_headroom_v | 0.3557 | 0.1823 | 0.4432 | 0.175 | 0.257 |
+| channel out1_dark_min_v | 0.4196 | 0.4179 | 0.4639 | 0.4165 | 0.4179 |
+| channel held_move_mv | 0.0341 | 0.013 | 0.0418 | 0.01 | 0.0171 |
+| channel supply_step_after_shr_gate_uv | 2.979 | 3.962 | 1.842 | 1.085 | 1.949 |
+| channel supply_step_before_shs_gate_uv | 4.746 | 2.519 | 6.296 | 6.582 | 5.866 |
+| channel dark_output_mv | -0.793 | 0.23 | -0.964 | -0.491 | -0.527 |
+| channel dark_after_full_scale_mv | -0.0002 | 0.0003 | -0.0689 | -0.0871 | -0.0135 |
 
-No row is missed at these corners. An earlier run of these crossings found stage 1 settling to 1.06 mV at ff, 85 C and 1.7 V with high passives, where the first stage's folding sinks had left saturation (doc/failures.md); that crossing is now a corner of the channel's own configuration (ff_hot_low_supply_passives_high), judged in every CI run with the project row settling_hot_fast. Earlier runs also found stage 1's reset phase ringing and +8 mV of dark level from the reset pfet's leakage at ff, 85 C and 1.7 V; both are fixed, and held by the project rows ota1_reset_phase_margin and calibrated_offset. The trim step is at most 0.49 mV at every crossing, inside the 0.5 mV that the calibration budget assumes.
+No row is missed at these corners. An earlier run of these crossings found stage 1 settling to 1.06 mV at ff, 85 C and 1.7 V with high passives, where the first stage's folding sinks had left saturation (doc/failures.md); that crossing is now a corner of the channel's own configuration (ff_hot_low_supply_passives_high), judged in every CI run with the project row settling_hot_fast. Earlier runs also found stage 1's reset phase ringing and +8 mV of dark level from the reset pfet's leakage at ff, 85 C and 1.7 V; both are fixed, and held by the project rows ota1_reset_phase_margin and calibrated_offset. The trim step reaches 0.505 mV at ff, 85 C and 1.9 V with high passives, 1% over the 0.5 mV that the calibration budget assumes; no row holds the step itself, and calibrated_offset is judged on the calibration that results.
 
 ## Other runs outside CI
 
