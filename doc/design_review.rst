@@ -151,17 +151,17 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - high
      - The noise testbench drove the follower gate from an ideal source, while FD floats from the end of reset through both samples. The follower's Cgs (4.2 fF against about 1.6 fF of other capacitance on FD) pulls FD along with COL, so current noise at COL meets gm (1 - a) + gmb, with a = Cgs / (Cgs + C_other) near 0.72, instead of gm + gmb. With FD floating the read noise was 89.95 uV at 27 C and about 100 uV at 85 C (1.18 and 1.31 e-) where 50.5 and 56.1 uV were printed, and the stretch row read_noise_stretch was missed at 85 C.
      - The noise testbench floats FD on a noiseless 1e11 Ohm fixture with the reset pfet off and drives it with a current, and its post takes the gain from FD to OUTR and the conversion gain (FD's capacitance seen by that current) from the same deck, printing the read noise in uV and e-. The follower is now of L 0.15 um (Cgs about 1 fF, a about 0.33), the array's photodiode junction in the testbenches is 0.72 fF so that FD stays at 2.08 fF, and the column sink is W 48 um on about 19 kOhm. The trim testbench's decision noise and the model's read noise come from the same post.
-     - tests/noise.test runs an ideal follower through the noise post: a gate held by 1 nF gives 22.8 uV, a gate floating on C_other with Cgs to its source gives (Cgs + C_other) / C_other times that, in both orders of the two capacitances, and the conversion gain is q / C_other. Project row conversion_gain (77 uV/e- within 3%, tt) and the read-noise rows judged with FD floating: 58.4 uV at 27 C and 65.7 uV at 85 C (0.76 and 0.85 e-) with ota_5t's faster stage 2 of R29 (signoff sim, tt); the CI run's figures are in the datasheet. photon_histogram rows at tt with the floating-FD noise.
+     - tests/noise.test runs an ideal follower through the noise post: a gate held by 1 nF gives 22.8 uV, a gate floating on C_other with Cgs to its source gives (Cgs + C_other) / C_other times that, in both orders of the two capacitances, and the conversion gain is q / C_other. Project row conversion_gain (77 uV/e- within 3%, tt) and the read-noise rows judged with FD floating: 58.37 uV at 27 C and 65.69 uV at 85 C (0.76 and 0.85 e-) with ota_5t's faster stage 2 of R29, conversion gain 76.98 uV/e-, supply current 127.2 uA at tt (CI run at 87e7833). photon_histogram rows at tt with the floating-FD noise: 0.26% and 0.40% in the same run.
    * - R29
      - medium
      - The held output was never judged for settling: in a read near full scale OUTS stood 1.72 and 1.93 mV from its settled line at the end of SHS at ss and at ff, both at 1.7 V and 85 C with high passives, while out1 was within 0.45 and 0.66 mV. ota_5t at 14 uA on 5 pF left about 7 time constants between TRIM and the end of SHS.
      - The output_settle testbench judges OUTS of a 900-electron read against the line that it follows while SHS keeps tracking. At 85 C stage 1's pole (about 0.18 us) and stage 2's (about 0.13 us) nearly coincide. ota_5t now has a 16 uA tail, an input pair of W 16 um and L 1.5 um and mirror pfets of W 16 um, which costs about 4 uV of read noise and 2 uA of supply current. The timing is unchanged.
-     - project rows output_settling (ss_cold and ff, 1.7 V, 85 C with high passives) and output_settling_hot_slow (ss_cold at 85 C), 1 mV each. With the former pixel the new ota_5t gave 0.16, 0.96 and 0.78 mV; with the floating-FD pixel of R28 as well, 0.03, 0.38 and 0.21 mV, where the former ota_5t still gave 1.05 mV at ff (signoff sim, schematic with the drawn cells extracted). tests/measure.test (settled-error cases).
+     - project rows output_settling (ss_cold and ff, 1.7 V, 85 C with high passives) and output_settling_hot_slow (ss_cold at 85 C), 1 mV each. With the former pixel the new ota_5t gave 0.16, 0.96 and 0.78 mV; with the floating-FD pixel of R28 as well, 0.03, 0.38 and 0.21 mV (CI run at 87e7833), where the former ota_5t still gave 1.05 mV at ff (signoff sim, schematic with the drawn cells extracted). tests/measure.test (settled-error cases).
    * - R30
      - low
      - The supply step fell only 0.5 us after SHR. A step 0.1 us before the end of SHS gave 5.96 and 6.17 uV at the gate at tt and ss_cold, because XCSTEP carries about a fifth of a VDD step onto out2 and stage 2 has little time to take it back.
      - The channel testbench steps VDD at both moments, the late one in a read at code 31 after a reference read at the same code, which lengthens the run by two reads and leaves every earlier read where it was. supply_step_gate_uv is the larger, and both are printed.
-     - project row supply_step (10 uV at most) at every corner, judged on the larger step; the figures of both moments by corner are in the datasheet.
+     - project row supply_step (10 uV at most) at every corner, judged on the larger step: 4.64, 4.91, 4.09 and 6.76 uV at tt, ss_cold, ff_hot and ff, 1.7 V, 85 C with high passives, each from the late step (CI run at 87e7833); the figures of both moments by corner are in the datasheet.
 
 Review of the revised calibration
 ---------------------------------
