@@ -86,7 +86,7 @@ SHS tracks together with SHR from 1.60 to 2.00 us, so both held levels start eac
 
 CAL_START is raised with RSTB held low, so FD is tied to VRST. The first calibration clock loads code 10000, and each following clock keeps the trial bit when the majority of the decisions counted since the previous clock is high, because a higher code lowers OUTR minus OUTS. DONE rises at the sixth clock, after 5 N + 1 reads (1.6 ms at N = 63). A calibration counts only when, after DONE, a read at the final code and a read at its neighbour give opposite decisions. The testbench wrapper benches/cal_check.sv makes those two reads. The transistor channel testbench runs N = 1, and the model carries the calibration statistics for larger N.
 
-The trim charge is (2 CODE - 31) Ct dV with dV = VDD/640, between two taps at the bottom of the bias string; the output step and range it gives are under Calibration below. The comparator's own offset is stored, so the search nulls the column's own OUTR minus OUTS, which is what the column ADC digitises. With one read a decision the residual stays near one read's noise (about 0.55 mV at the output), so the default is N = 63, which keeps the offset of a normal dark read after calibration within 0.4 mV sigma (project row calibrated_offset).
+The trim charge is (2 CODE - 31) Ct dV with dV = VDD/640, between two taps at the bottom of the bias string; the output step and range it gives are under Calibration below. The comparator's own offset is stored, so the search nulls the column's own OUTR minus OUTS, which is what the column ADC digitises. With one read a decision the residual stays near one read's noise (about 0.63 mV at the output), so the default is N = 63, which keeps the offset of a normal dark read after calibration within 0.4 mV sigma (project row calibrated_offset).
 
 ## Figures by corner
 
@@ -250,7 +250,7 @@ The search uses six calibration clocks. A calibration counts only when a read at
 
 The comparator stores its own offset. During AZ (1.60 to 1.98 us of a calibration read) SHR and SHS both track the buffer output, so the followers, both preamplifier stages and the latch see one level, and each stage's offset is stored on its output capacitors. Afterwards the comparator sees the later change of OUTR minus OUTS, which is what the column ADC digitises. Outside calibration AZ is held high and LATCH low.
 
-The trim testbench takes, for each of 20 mismatch samples at each corner, the output at codes 15 and 16 in calibration reads, and a normal dark read at code 16. It runs the comparator testbench on the same sample for the comparator's trip point (a bisection to 10 uV with the comparator auto-zeroed and latched as in calibration), and the read-noise testbench to size the noise of one read at OUTR minus OUTS (0.55 mV at tt). cal_sar and the model's column then calibrate with those figures, once for each N of 1, 3, 15 and 63. The figure that the column ADC sees is OUTR minus OUTS of a normal dark read after calibration: the search's residual in the calibration read plus the normal read's shift against it. The project row calibrated_offset holds its sigma at N = 63 to 0.4 mV at every corner.
+The trim testbench takes, for each of 20 mismatch samples at each corner, the output at codes 15 and 16 in calibration reads, and a normal dark read at code 16. It runs the comparator testbench on the same sample for the comparator's trip point (a bisection to 10 uV with the comparator auto-zeroed and latched as in calibration), and the read-noise testbench, with FD floating, to size the noise of one read at OUTR minus OUTS (0.63 mV at tt). cal_sar and the model's column then calibrate with those figures, once for each N of 1, 3, 15 and 63. The figure that the column ADC sees is OUTR minus OUTS of a normal dark read after calibration: the search's residual in the calibration read plus the normal read's shift against it. The project row calibrated_offset holds its sigma at N = 63 to 0.4 mV at every corner.
 
 Calibration cannot improve on the chain's own spread before it. Its floor is set by the quantisation (LSB over root 12, about 0.13 mV), the comparator's residual offset and the decision noise over root N, and the column's own spread at mid code (first line below) already lies at or under that floor at every corner, so in these samples the sigma after calibration is larger than before it at every N. The search also nulls the calibration read, not the normal read, so the normal read's shift stays in full: at ff_hot a normal dark read sits at -0.42 mV on average at mid code before calibration and at -1.03 mV after it. That shift is the same in every column and goes with the dark level. The search pays only for a column whose own offset is larger than that floor, which these samples do not contain; where it does not pay, BYPASS holds a loaded code instead.
 
