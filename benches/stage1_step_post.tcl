@@ -11,11 +11,11 @@ foreach file [list $name $half_name] {
     set out1 [measure::column $table 1]
     set col [measure::column $table 2]
     set final [lindex $times end]
-    lassign [measure::settled_line $times $out1 $settled_start $final $tolerance] drift settled
+    lassign [measure::settled_line $times $out1 $settled_start $final $tolerance] drift
     lappend changes [measure::step_change $times $out1 $col [expr {$step_time - 5e-9}] $final]
     if {$file eq $name} {
         set sample_time [expr {$step_time + $settle_time}]
-        set error [expr {abs([measure::sample $times $out1 $sample_time] - $settled - $drift * $sample_time)}]
+        set error [expr {abs([measure::settled_error $times $out1 $sample_time $settled_start $final $tolerance])}]
         set full_gain [measure::step_gain $times $out1 $col [expr {$step_time - 5e-9}] $final]
         set full_drift $drift
     }

@@ -8,6 +8,15 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
+# the read-noise post on a run folder, with the environment that signoff gives it
+proc post {folder} {
+    set failed [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_TEMP=27 tclsh [file join $::root benches noise_post.tcl] 1.5e-6 1 2>@1} report]
+    if {$failed} {
+        error $report
+    }
+    return $report
+}
+
 # the read-noise post on an ideal follower's run, with the sample capacitance so large that
 # only the tracking noise is left
 proc follower_run {cgs cother} {
@@ -26,9 +35,7 @@ proc follower_run {cgs cother} {
     if {$failed} {
         error "ngspice failed on the follower deck: $message"
     }
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_TEMP) 27
-    set report [exec tclsh [file join $::root benches noise_post.tcl] 1.5e-6 1 2>@1]
+    set report [post $folder]
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $report] {
         dict set figures $name $value
@@ -60,10 +67,7 @@ test follower-conversion-gain {a fully bootstrapped Cgs leaves the gate's other 
 } -result {1 1}
 
 test noise-post-missing-gain {a run without its ac table fails} -body {
-    set folder [makeDirectory follower_empty]
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_TEMP) 27
-    exec tclsh [file join $::root benches noise_post.tcl] 1.5e-6 1 2>@1
+    post [makeDirectory follower_empty]
 } -returnCodes error -match glob -result {*cannot read*gain.txt*}
 
 cleanupTests
