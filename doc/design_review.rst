@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16, a reading of the first landed channel added R17 to R20, a reading of the channel with its first stage drawn added R21 to R24, a reading of the landed channel's measurements added R25 to R27, and a reading of the low-noise channel added R28 to R30. The revised calibration was reviewed once more (C1 to C5, second table). Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
+The plan of tetra-readout was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults that they could show. A second reading of the plan and the specification added R14 to R16, a reading of the first landed channel added R17 to R20, a reading of the channel with its first stage drawn added R21 to R24, a reading of the landed channel's measurements added R25 to R27, and readings of the low-noise channel added R28 to R31. The revised calibration was reviewed once more (C1 to C5, second table). Each finding, its fix and the run or test that now covers it are listed below. Figures come from the schematic at the corner named, from the runs named in the last column; "signoff sim" runs are single testbenches at one corner, and the CI run is ``make check`` on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,11 @@ The plan of tetra-readout was reviewed before any circuit was designed, by revie
      - The supply step fell only 0.5 us after SHR. A step 0.1 us before the end of SHS gave 5.96 and 6.17 uV at the gate at tt and ss_cold, because XCSTEP carries about a fifth of a VDD step onto out2 and stage 2 has little time to take it back.
      - The channel testbench steps VDD at both moments, the late one in a read at code 31 after a reference read at the same code, which lengthens the run by two reads and leaves every earlier read where it was. supply_step_gate_uv is the larger, and both are printed.
      - project row supply_step (10 uV at most) at every corner, judged on the larger step: 4.64, 4.91, 4.09 and 6.76 uV at tt, ss_cold, ff_hot and ff, 1.7 V, 85 C with high passives, each from the late step (CI run at 87e7833); the figures of both moments by corner are in the datasheet.
+   * - R31
+     - medium
+     - An RSTB edge faster than 2 ns, or a search started at the first read after power-up, failed calibration. The datasheet stated neither condition.
+     - Timing and Calibration sequence state both.
+     - channel testbench, 2 ns RSTB edges, CAL_START after three reads
 
 Review of the revised calibration
 ---------------------------------

@@ -26,7 +26,7 @@ Each figure says what it was simulated on. Transistor figures come from ngspice 
 | VTL, VDD/640 (mV) | 2.66 | 2.81 | 2.97 |
 | VTH minus VTL, VDD/640 (mV) | 2.66 | 2.81 | 2.97 |
 
-VRST at 0.65 VDD holds the reset pfet off by 0.35 VDD over a floating FD. VRST2 sets out2 in a dark read; out2 falls from it by the first stage's output step, so its 0.80 VDD keeps ota_5t and the buffer's sink in their ranges at full scale.
+VRST at 0.65 VDD holds the reset pfet off by 0.35 VDD, less the lift of FD as RSTB rises, over a floating FD. VRST2 sets out2 in a dark read; out2 falls from it by the first stage's output step, so its 0.80 VDD keeps ota_5t and the buffer's sink in their ranges at full scale.
 
 ## Ports of the channel
 
@@ -62,7 +62,7 @@ Every register is reset by RST_N. STROBE and CALCLK are separate clocks with no 
 
 ## Timing
 
-A read cycle is 5 us. All phases have 2 ns edges in the testbenches.
+A read cycle is 5 us. All phases have 2 ns edges in the testbenches. RSTB must rise no faster than this. A faster edge releases FD further above VRST, and at fast, hot corners the reset pfet then leaks from the floating FD during the read, which fails the column offset after calibration.
 
 | time (us) | edge |
 |---|---|
@@ -84,7 +84,7 @@ SHS tracks together with SHR from 1.60 to 2.00 us, so both held levels start eac
 
 ## Calibration sequence
 
-CAL_START is raised with RSTB held low, so FD is tied to VRST. The first calibration clock loads code 10000, and each following clock keeps the trial bit when the majority of the decisions counted since the previous clock is high, because a higher code lowers OUTR minus OUTS. DONE rises at the sixth clock, after 5 N + 1 reads (1.6 ms at N = 63). A calibration counts only when, after DONE, a read at the final code and a read at its neighbour give opposite decisions. The testbench wrapper benches/cal_check.sv makes those two reads. The transistor channel testbench runs N = 1, and the model carries the calibration statistics for larger N.
+CAL_START is raised with RSTB held low, so FD is tied to VRST. It is raised no earlier than the third read after the supply and IBIAS are up, with the comparator clocked as in calibration from the first read, because ota_fc's held bias gates and the comparator's stored levels settle over the first reads. A search started at the first read after power-up ended on a wrong code at N = 1. The first calibration clock loads code 10000, and each following clock keeps the trial bit when the majority of the decisions counted since the previous clock is high, because a higher code lowers OUTR minus OUTS. DONE rises at the sixth clock, after 5 N + 1 reads (1.6 ms at N = 63). A calibration counts only when, after DONE, a read at the final code and a read at its neighbour give opposite decisions. The testbench wrapper benches/cal_check.sv makes those two reads. The transistor channel testbench runs N = 1, and the model carries the calibration statistics for larger N.
 
 The trim charge is (2 CODE - 31) Ct dV with dV = VDD/640, between two taps at the bottom of the bias string; the output step and range it gives are under Calibration below. The comparator's own offset is stored, so the search nulls the column's own OUTR minus OUTS, which is what the column ADC digitises. With one read a decision the residual stays near one read's noise (about 0.63 mV at the output), so the default is N = 63, which keeps the offset of a normal dark read after calibration within 0.4 mV sigma (project row calibrated_offset).
 
